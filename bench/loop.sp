@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.ch1) v(xdut.ch2) v(xdut.en)
+wrdata op.txt v(xdut.ch1) v(xdut.ch2) v(xdut.en) v(xdut.rst)
 * differential: voltage injection, then current injection
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en)
+wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 noise v(outp,outn) vsp dec 40 100 200k
 setplot noise1
 wrdata noise.txt onoise_spectrum

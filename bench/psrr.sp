@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en)
+wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
 tran 1u 12m 0 2u
 wrdata tran.txt v(outp) v(outn)

@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en)
+wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
 tran 10n 1.5m 0 25n
 wrdata tran.txt v(outp) v(outn)

@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en)
+wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.gp) v(xdut.op)
 tran 1u 14m 0 2u
 wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.gp) v(xdut.op)

@@ -3,7 +3,9 @@
 
 A command bench: signoff runs it once for each corner and mismatch sample with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST set; each code and temperature is its own deck (bench/ripple_run.sp), its own
-operating point and a 1.05 ms transient. Exits non-zero when a simulation or the trim fails.
+operating point, then the procedure's EN toggle and a 2 ms transient whose last 0.5 ms (two chop
+periods, after the restore window) is the capture. Exits non-zero when a simulation or the trim
+fails.
 """
 import os
 import sys
@@ -15,8 +17,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lfp import deck, measure, post, trim  # noqa: E402
 
 BENCH = Path(__file__).with_name("ripple_run.sp")
-T_CAPTURE = 0.2e-3        # capture starts after 0.2 ms of chopping (the offset needs no longer:
-                          # each code has its own operating point, so the DC loop is settled)
 # Signed ripple per code at the output (V/code): the trim DAC's LSB referred to the OTA input,
 # about 0.1 mV at tt (ILSB 20 nA / gm1 0.19 mS), with unity DC gain from the OTA's input offset to
 # op - on; positive: a positive code raises the signed ripple (lfp.trim's convention).
@@ -26,10 +26,11 @@ EXPECTED_SLOPE = 0.1e-3
 def capture(folder, code, temp):
     params = {k.lower(): v for k, v in trim.pins(code).items()}
     d = deck.run(deck.build(BENCH, params, temp=temp), folder / f"t{temp}_c{code:+d}", "run")
-    post.Run(d).check_op(1, 0, 1)
+    run = post.Run(d)
+    run.check_op(1, 0, 1)
     c = measure.read_wrdata(d / "capture.txt", ["time", "v(outp)", "v(outn)", "v(phi1)"])
     t = c["time"]
-    sel = t >= T_CAPTURE
+    sel = t >= run.param("tcap")
     fs = 1.0 / float(np.median(np.diff(t)))
     vp, vn = c["v(outp)"][sel], c["v(outn)"][sel]
     return trim.Capture(fs, vp - vn, 0.5 * (vp + vn), c["v(phi1)"][sel])

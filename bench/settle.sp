@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en)
+wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1) v(phi2)
 tran 0.1u 3.3m 0 0.2u
 wrdata tran.txt v(outp) v(outn) v(phi1) v(phi2)

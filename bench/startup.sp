@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt i(vddd) v(xd.xch.ch1) v(xd.xch.ch2) v(xd.xch.en)
+wrdata op.txt i(vddd) v(xd.xch.ch1) v(xd.xch.ch2) v(xd.xch.en) v(xd.xch.rst)
 save v(vdda) v(vddb) v(enc) i(vdda) i(vddb) i(vddc)
 tran 0.5u 1.3m 0 2u
 wrdata tran.txt v(vdda) v(vddb) v(enc) i(vdda) i(vddb) i(vddc)

@@ -44,7 +44,7 @@ xm3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * xm1: NMOS diode, same size as the NMOS unit so vbn gives the unit current directly
 xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * xm2: K = 4 units (m=4) with the degeneration resistor; I*R = Veff1*(1-1/sqrt(K)), 85 mV at tt
-xm2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * R: about 83 kohm of res_high_po w=1 (w=1 for lower width sensitivity), 4 segments in series;
 * l = 4 x 64 is set by a tt 27 C run to give 1.00 uA in a unit PMOS at vbp into 0.5 V
 xr1 ns r1 vss sky130_fd_pr__res_high_po w=1 l=64

@@ -11,20 +11,21 @@
 .include lfp_core.spice
 .include lfp_bias.spice
 .include lfp_pseudor.spice
+.include lfp_restore.spice
 .include ../build/lfp_ctrl.spice
 
 .subckt lfp_chan_open vdd vss inp inn outp outn phi1 phi2 en_pin trim0 trim1 trim2 trim3 trim4
 + trim5 op on opx onx
 * logic: synthesised lfp_ctrl (kit standard cells): chop drives, enable, trim bits
-xctrl vdd vss en_pin phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 ch1 ch1b ch2 ch2b en enb
-+ t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b sgn sgnb lfp_ctrl
+xctrl vdd vss en_pin phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 det ch1 ch1b ch2 ch2b en enb
++ t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b sgn sgnb rst rstb lfp_ctrl
 xbias vdd vss en enb vbp vbn vcm vclamp lfp_bias
 * input chopper: straight inp -> ci_n, inn -> ci_p
 xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=5 wp=15 l=0.15
 * Cin: 100 units of 100 fF (w = l = 6.92 um at 2 fF/um2 with 0.15 um edge growth); top plate
 * (c0) on the OTA input, the bottom plate on the driven side
-xcin_n gn ci_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100
-xcin_p gp ci_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100
+xcin_n gn ci_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
+xcin_p gp ci_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
 * Cfb: one 100 fF unit, the same unit as Cin so the ratio holds over process
 xcfb_n gn fbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
 xcfb_p gp fbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
@@ -33,8 +34,10 @@ xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=0.42 wp=1.26 l=0.1
 * pseudo-resistors: DC path from each OTA output to the opposite input
 xprn op gn lfp_pseudor
 xprp on gp lfp_pseudor
-xcore vdd vss gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp en enb
-+ t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b sgn sgnb lfp_core
+* restore path beside the pseudo-resistors (op -> gn, on -> gp) and its detector
+xrst vdd vss gp gn op on vbp vbn vclamp rstb det enb lfp_restore
+xcore vdd vss gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
++ t0 t1 t2 t3 t4 sgn sgnb lfp_core
 * estimated loads: MIM bottom plates (about 2% of Cin to substrate, not in the kit's model) and
 * wires (about 0.2 fF/um)
 cbp_n ci_n vss 200f

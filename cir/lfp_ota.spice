@@ -14,8 +14,7 @@
 *   x1p/x1n. Off in normal operation (tail below vclamp); when gp/gn go high the tail rises,
 *   the clamps take the tail current into both load nodes, stage 2 pulls op/on down and the loop
 *   cannot latch with its inputs high.
-* en low: op/on pulled to vss (gate enb); vbp -> vdd and vbn -> vss turn every mirror off. en itself
-*   is not needed inside the OTA (kept in the fixed port list).
+* en low: op/on pulled to vss (gate enb); vbp -> vdd and vbn -> vss turn every mirror off.
 * Bias convention: unit PMOS w=2 l=4 at vbp and unit NMOS w=1 l=4 at vbn give 1 uA each; all mirrors
 *   here use those units (m copies). Stage-1 NMOS loads are two units in series per leg (same w/l per
 *   device, 4x the gate area per uA: the load flicker referred to the input halves); a 2-high stack of
@@ -28,34 +27,34 @@
 * CM loop 0.95 MHz with 74 deg, 45 nV/rtHz input noise at 4 kHz; ss (1.71 V, 0 C) and ff (1.89 V,
 * 70 C) runs give A0 83.6 / 83.0 dB, crossover 174 / 188 kHz, CM phase margin 77 / 69 deg.
 
-.subckt lfp_ota vdd vss gp gn op on x1p x1n vcmfb vbp vbn vclamp en enb
+.subckt lfp_ota vdd vss gp gn op on x1p x1n vcmfb vbp vbn vclamp enb
 
 * ---- stage 1 -------------------------------------------------------------------------------------
 * tail: 24 unit PMOS at vbp = 24 uA (stage-1 budget 24 uA); unit l=4 for output resistance and matching
-xmt    tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmt    tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * input pair: low-Vt PMOS (pfet_01v8 needs |Vgs| ~ 1.1 V here, which a 0.75 V input common mode under
 * 1.71 V cannot give); W/L = 200/2 = 400 um^2 per side, 12 uA: Id/W = 60 nA/um, weak inversion,
 * gm/ID ~ 16, gm1 ~ 0.19 mS, ~12 nV/rtHz per device at 4 kHz; L = 2 (not 1) for stage-1 gain
 * (gds/Id 0.13/V against 0.37/V at L = 1). Well tied to the tail (no body effect, no well junction
 * to a supply at the input). Ten fingers of 20 um per side (m=10: one mismatch draw per side).
-xm1    x1p gp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xm2    x1n gn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xm1    x1p gp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xm2    x1n gn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * fixed NMOS loads (vbn): 20 units on top of 20 units per side = 10 unit-equivalents x 0.91 = 9.1 uA;
 * 160 um^2 per side so that their flicker, referred by gmL/gm1 ~ 0.5, stays near the pair's
-xm3a   x1p vbn s3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm3b   s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm4a   x1n vbn s4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm4b   s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm3a   x1p vbn s3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm3b   s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm4a   x1n vbn s4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm4b   s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * CMFB-driven NMOS loads (vcmfb from lfp_cmfb, whose diode is the same 2-high stack with 4 per level):
 * 6 per level = 1.5 x the DDA diode current = 3 uA per side (1/4 of 12 uA); output CM up -> vcmfb
 * down -> less pull-down -> x1 up -> op/on down
-xm5a   x1p vcmfb s5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm5b   s5 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm6a   x1n vcmfb s6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xm6b   s6 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm5a   x1p vcmfb s5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm5b   s5 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm6a   x1n vcmfb s6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xm6b   s6 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * clamp PMOS (low-Vt, in the pair's well): W/L = 240/0.5 per side (12 fingers of 20 um). With gp/gn at
 * vdd the pair is off and the clamps must carry > 9.1 uA each (the fixed loads) while the tail mirror
@@ -64,8 +63,8 @@ xm6b   s6 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2
 * leaked 0.2-0.5 uA each in normal operation and their flicker doubled the noise at 70 C; at
 * vcm + 0.45 V the noise bench gives 53 nV/rtHz at tt 70 C. In the bench recover (inputs lifted to
 * 1.6 V) they hold op/on at 0.78 / 0.92 / 0.80 V (tt / ss / ff).
-xmc1   x1p vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xmc2   x1n vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xmc1   x1p vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xmc2   x1n vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 
 * ---- stage 2 -------------------------------------------------------------------------------------
 * NMOS common source, 24 uA: W/L = 18/1, gm/ID ~ 16 (gm2 ~ 0.38 mS, output pole ~ 4 MHz with 10 pF,
@@ -73,8 +72,8 @@ xmc2   x1n vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 ad=5.8 a
 xm7    op x1p vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161
 xm8    on x1n vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161
 * PMOS loads: 24 units at vbp = 24 uA per side (stage 2: 48 uA of the 50 uA budget); l=4 for gain
-xm9    op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xm10   on vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xm9    op vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xm10   on vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ---- Miller compensation: x1 - Rz - Cc - op (Cc bottom plate c1 on the low-impedance output) --------
 * Rz: res_high_po w=1 l=60, ~325 ohm/sq -> 19.9 kOhm ~ (1 + CL/Cc)/gm2 = (1 + 7.3)/0.4 mS

@@ -8,50 +8,68 @@
 * 0.21 mV steps. Narrow long devices carry more current per square
 * than the w=2 l=4 unit in this kit (a tt run: w=0.5 l=12.5 gives 139 nA, not 80 nA), so the length
 * is set by tt runs (three devices: 40 nA; six: about 20 nA), not by the W/L ratio alone.
-* Bit k is 2^k such cells in parallel (m=2^k): full scale 31 * 20 nA = 0.62 uA (budget 2 uA).
+* Bit k is 2^k such cells in parallel, each its own instance: full scale 31 * 20 nA = 0.62 uA
+* (budget 2 uA).
 * The cells' drains sit near x1p/x1n (0.45..0.65 V), far inside saturation for vsg about 1.25 V.
 * Off bits: the bit switch opens, the cell's drain rises to vdd and its current falls to zero;
 * only switch leakage (pA) reaches x1p/x1n. Static: set once before a measurement.
 * Junction areas: single finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
-.subckt lfp_trim vdd vss vbp x1p x1n t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b sgn sgnb
+* lfp_trim_cell: one LSB current cell of lfp_trim, about 20 nA at tt from the unit bias vbp.
+* Six pfet_01v8 w=0.5 l=13.8 in series (L = 82.8 in all; the kit's model bins end at L = 20):
+* narrow long devices carry more current per square than the w=2 l=4 unit (a tt run: w=0.5 l=12.5
+* gives 139 nA, not 80 nA), so the length was set by tt runs (three devices: 40 nA; six: about 20 nA).
+.subckt lfp_trim_cell vdd vbp out
+xa m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xb m2 vbp m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc m3 vbp m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xd m4 vbp m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xe m5 vbp m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xf out vbp m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+.ends lfp_trim_cell
 
-* ---- current cells: six l=13.8 PMOS in series per cell, m = 2^k cells per bit ---------------------
+.subckt lfp_trim vdd vss vbp x1p x1n t0 t1 t2 t3 t4 sgn sgnb
+
+* ---- current cells: 31 unit cells (lfp_trim_cell), 2^k of them on bit k ------------------------
+* Each cell is its own instance with its own series nodes, so each cell draws its own mismatch
+* (a bit of 2^k cells has 1/sqrt(2^k) of one cell's relative sigma) and the drawn array, which
+* spreads each bit's cells across it, matches the netlist cell by cell.
 * bit 0: 1 cell, 20 nA
-xc0a c0m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc0b c0m2 vbp c0m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc0c c0m3 vbp c0m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc0d c0m4 vbp c0m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc0e c0m5 vbp c0m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc0f c0 vbp c0m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc0_0 vdd vbp c0 lfp_trim_cell
 * bit 1: 2 cells, 40 nA
-xc1a c1m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc1b c1m2 vbp c1m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc1c c1m3 vbp c1m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc1d c1m4 vbp c1m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc1e c1m5 vbp c1m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc1f c1 vbp c1m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc1_0 vdd vbp c1 lfp_trim_cell
+xc1_1 vdd vbp c1 lfp_trim_cell
 * bit 2: 4 cells, 80 nA
-xc2a c2m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc2b c2m2 vbp c2m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc2c c2m3 vbp c2m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc2d c2m4 vbp c2m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc2e c2m5 vbp c2m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc2f c2 vbp c2m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc2_0 vdd vbp c2 lfp_trim_cell
+xc2_1 vdd vbp c2 lfp_trim_cell
+xc2_2 vdd vbp c2 lfp_trim_cell
+xc2_3 vdd vbp c2 lfp_trim_cell
 * bit 3: 8 cells, 160 nA
-xc3a c3m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc3b c3m2 vbp c3m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc3c c3m3 vbp c3m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc3d c3m4 vbp c3m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc3e c3m5 vbp c3m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc3f c3 vbp c3m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc3_0 vdd vbp c3 lfp_trim_cell
+xc3_1 vdd vbp c3 lfp_trim_cell
+xc3_2 vdd vbp c3 lfp_trim_cell
+xc3_3 vdd vbp c3 lfp_trim_cell
+xc3_4 vdd vbp c3 lfp_trim_cell
+xc3_5 vdd vbp c3 lfp_trim_cell
+xc3_6 vdd vbp c3 lfp_trim_cell
+xc3_7 vdd vbp c3 lfp_trim_cell
 * bit 4: 16 cells, 320 nA
-xc4a c4m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc4b c4m2 vbp c4m1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc4c c4m3 vbp c4m2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc4d c4m4 vbp c4m3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc4e c4m5 vbp c4m4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xc4f c4 vbp c4m5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=13.8 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xc4_0 vdd vbp c4 lfp_trim_cell
+xc4_1 vdd vbp c4 lfp_trim_cell
+xc4_2 vdd vbp c4 lfp_trim_cell
+xc4_3 vdd vbp c4 lfp_trim_cell
+xc4_4 vdd vbp c4 lfp_trim_cell
+xc4_5 vdd vbp c4 lfp_trim_cell
+xc4_6 vdd vbp c4 lfp_trim_cell
+xc4_7 vdd vbp c4 lfp_trim_cell
+xc4_8 vdd vbp c4 lfp_trim_cell
+xc4_9 vdd vbp c4 lfp_trim_cell
+xc4_10 vdd vbp c4 lfp_trim_cell
+xc4_11 vdd vbp c4 lfp_trim_cell
+xc4_12 vdd vbp c4 lfp_trim_cell
+xc4_13 vdd vbp c4 lfp_trim_cell
+xc4_14 vdd vbp c4 lfp_trim_cell
+xc4_15 vdd vbp c4 lfp_trim_cell
 
 * ---- bit switches: NMOS, on with tk high (gate tk) --------------------------------------------------
 * NMOS because both ends sit near 0.55 V: vgs = vdd - 0.55 = 1.2 V on, a PMOS would see vsg = 0.55 V.

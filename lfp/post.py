@@ -7,7 +7,8 @@ from the deck as run (run.sp), so each number has one home. Each bench prints it
 has no value and fails.
 
 Every bench first checks the operating point that the deck wrote (op.txt): it converged (the
-file exists and is complete) and the logic put the choppers and the bias where the bench meant.
+file exists and is complete) and the logic put the choppers and the bias where the bench meant,
+with the restore path open.
 """
 from __future__ import annotations
 
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from lfp import measure as m
+from lfp import trim
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
            "p": 1e-12, "f": 1e-15}
@@ -82,15 +84,23 @@ class Run:
             raise BenchError(f"expected one column ending in {suffix!r}, found {hits}")
         return d[hits[0]]
 
-    def check_op(self, ch1, ch2, en, name="op.txt"):
-        """The operating point converged and the logic is where the bench meant it."""
+    def check_op(self, ch1, ch2, en, name="op.txt", rst=0):
+        """The operating point converged and the logic is where the bench meant it: the chopper
+        phases and power-down as asked, and the restore path open (rst low) at every .op of
+        the channel (rst=None for a bench without the logic, such as core_loop)."""
         d = self.data(name)
-        want = {".ch1)": ch1, ".ch2)": ch2, ".en)": en}
+        want = {"ch1)": ch1, "ch2)": ch2, "en)": en}
+        if rst is not None:
+            want["rst)"] = rst
         for suffix, level in want.items():
-            v = float(self.col(d, suffix)[0])
+            hits = [k for k in d if k.lower().endswith("." + suffix) or k.lower() == "v(" + suffix]
+            if len(hits) != 1:
+                raise BenchError(f"operating point: expected one column for {suffix[:-1]}, "
+                                 f"found {hits}")
+            v = float(d[hits[0]][0])
             ok = v > 0.9 * self.vdd if level else v < 0.1 * self.vdd
             if not ok:
-                raise BenchError(f"operating point: {suffix[1:-1]} is {v:.3f} V, "
+                raise BenchError(f"operating point: {suffix[:-1]} is {v:.3f} V, "
                                  f"expected {'high' if level else 'low'}")
 
 
@@ -126,27 +136,40 @@ def settle(run: Run):
     return {"settle_us": worst * 1e6, "edges": len(each)}
 
 
+def _tian(run: Run, mode: str):
+    """Loop gain of one mode ("dm" or "cm") from the voltage and current runs of Tian's probe
+    between op/on and opx/onx: phase margin, crossover and low-frequency gain."""
+    v = run.data(f"{mode}_v.txt")
+    i = run.data(f"{mode}_i.txt")
+    f = v["frequency"]
+    s = -1.0 if mode == "dm" else 1.0
+    va = run.col(v, "(op)") + s * run.col(v, "(on)")
+    vb = run.col(v, "(opx)") + s * run.col(v, "(onx)")
+    # current run: 0.5 A into op and +-0.5 A into on (1 A in the mode's sum); the current
+    # from the junction into the load side is -i(vp*), the rest goes into the driver side
+    ib = -(run.col(i, "i(vpp)") + s * run.col(i, "i(vpn)"))
+    ia = 1.0 - ib
+    T = m.tian_loop_gain(va, vb, ia, ib)
+    pm, fu = m.phase_margin(f, T)
+    return {"pm": pm, "fu_khz": fu / 1e3, "t0_db": 20 * math.log10(abs(T[0]))}
+
+
 def loop(run: Run):
     run.check_op(1, 0, 1)
     out = {}
-    for mode in ("dm", "cm"):
-        v = run.data(f"{mode}_v.txt")
-        i = run.data(f"{mode}_i.txt")
-        f = v["frequency"]
-        s = -1.0 if mode == "dm" else 1.0
-        va = run.col(v, "(op)") + s * run.col(v, "(on)")
-        vb = run.col(v, "(opx)") + s * run.col(v, "(onx)")
-        # current run: 0.5 A into op and +-0.5 A into on (1 A in the mode's sum); the current
-        # from the junction into the load side is -i(vp*), the rest goes into the driver side
-        ib = -(run.col(i, "i(vpp)") + s * run.col(i, "i(vpn)"))
-        ia = 1.0 - ib
-        T = m.tian_loop_gain(va, vb, ia, ib)
-        pm, fu = m.phase_margin(f, T)
-        key = "pm_deg" if mode == "dm" else "cm_pm_deg"
-        out[key] = pm
-        out[f"{mode}_fu_khz"] = fu / 1e3
-        out[f"{mode}_t0_db"] = 20 * math.log10(abs(T[0]))
+    for mode, key in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
+        r = _tian(run, mode)
+        out[key] = r["pm"]
+        out[f"{mode}_fu_khz"] = r["fu_khz"]
+        out[f"{mode}_t0_db"] = r["t0_db"]
     return out
+
+
+def core_loop(run: Run):
+    """The drawn core alone in the channel's feedback (bench core_loop): differential loop."""
+    run.check_op(1, 0, 1, rst=None)
+    r = _tian(run, "dm")
+    return {"pm_deg": r["pm"], "dm_fu_khz": r["fu_khz"], "dm_t0_db": r["t0_db"]}
 
 
 def noise(run: Run):
@@ -234,6 +257,33 @@ def _powered(run: Run, must_work=True):
     return out
 
 
+def trimstep(run: Run):
+    """Trim settling after a full-scale code change made as the procedure makes it (bench
+    trimstep): the stepped channel's signed ripple against the settled channels' at codes +31
+    and 0, over the whole chop periods of [tcap, tend]."""
+    run.check_op(1, 0, 1)
+    d = run.data("tran.txt")
+    t = d["time"]
+    sel = t >= run.param("tcap")
+    if np.count_nonzero(sel) < 10:
+        raise BenchError("trimstep: the run ends before its capture window")
+    fs = 1.0 / float(np.median(np.diff(t)))
+    ref = run.col(d, "v(phi1)")[sel]
+    r = {}
+    for k in ("s", "a", "b"):
+        vp, vn = run.col(d, f"(outp_{k})")[sel], run.col(d, f"(outn_{k})")[sel]
+        r[k] = trim.signed_ripple(trim.Capture(fs, vp - vn, 0.5 * (vp + vn), ref))
+    step = r["a"] - r["b"]
+    if abs(step) < 1e-4:
+        raise BenchError(f"trimstep: the settled code step moves the ripple by only "
+                         f"{step * 1e6:.3g} uV: no trim")
+    if np.max(run.col(d, "(xs.xch.rst)")) < 0.5 * run.vdd:
+        raise BenchError("trimstep: the restore path never closed after the EN toggle")
+    return {"error_pct": 100.0 * abs(r["s"] - r["a"]) / abs(step),
+            "stepped_mv": r["s"] * 1e3, "settled_mv": r["a"] * 1e3, "code0_mv": r["b"] * 1e3,
+            "after_ms": (run.param("tend") - run.param("tcode")) * 1e3}
+
+
 def startup(run: Run):
     run.check_op(1, 0, 1)
     op = run.data("op.txt")
@@ -259,8 +309,9 @@ def startup(run: Run):
     return out
 
 
-BENCHES = {"gain": gain, "settle": settle, "loop": loop, "noise": noise, "psrr": psrr,
-           "psrr_hf": psrr_hf, "channel": channel, "recover": recover, "startup": startup}
+BENCHES = {"gain": gain, "settle": settle, "loop": loop, "core_loop": core_loop, "noise": noise, "psrr": psrr,
+           "psrr_hf": psrr_hf, "channel": channel, "recover": recover, "startup": startup,
+           "trimstep": trimstep}
 
 
 def main(argv=None):
@@ -270,7 +321,7 @@ def main(argv=None):
         return 2
     try:
         figures = BENCHES[argv[0]](Run())
-    except (BenchError, m.MeasureError) as exc:
+    except (BenchError, m.MeasureError, trim.TrimError) as exc:
         print(f"{argv[0]}: no figure: {exc}", file=sys.stderr)
         return 1
     for k, v in figures.items():

@@ -7,6 +7,11 @@
 // static the flops are bistable, but with EN low they are held in reset, so the DC state
 // of the channel never depends on them.
 // Power-down (en/enb) and the trim enables (t/tb, sgn/sgnb) come straight from the pins.
+// Restore (rst/rstb): closes the channel's restore path (op -> gn, on -> gp, tens of Mohm and
+// more) during PHI2 for the first RESTORE_PERIODS chop periods after run rises (after EN rises,
+// which is also the trim procedure's step after a code change), and during PHI2 whenever DET
+// is high (the channel's detector: the OTA input pair cut off). Gated by PHI2 & run like ch2,
+// so it is open at every static operating point (PHI2 low) whatever the bistable flops hold.
 // SPICE note: SPICE node names are case-insensitive, so the generated subcircuit gives the
 // EN input a formal node name distinct from the en output (see rtl/netlist.py).
 module lfp_ctrl (
@@ -14,6 +19,7 @@ module lfp_ctrl (
     input  logic       PHI1,  // non-overlapping chop phases, 4 kHz
     input  logic       PHI2,
     input  logic [5:0] TRIM,  // sign-magnitude: TRIM[5] sign, TRIM[4:0] magnitude
+    input  logic       DET,   // high: the OTA input pair is cut off (analog detector, defined at DC)
     output logic       ch1,   // straight switches of every chopper
     output logic       ch1b,
     output logic       ch2,   // crossed switches of every chopper
@@ -23,8 +29,14 @@ module lfp_ctrl (
     output logic [4:0] t,     // trim bit enables
     output logic [4:0] tb,
     output logic       sgn,   // trim sign
-    output logic       sgnb
+    output logic       sgnb,
+    output logic       rst,   // restore path closed (high)
+    output logic       rstb
 );
+
+  // 3 chop periods (750 us) of restore: the restore path settles the OTA's differential DC in
+  // R*Cfb (R <= 0.7 Gohm at ss 0 C: 70 us, twice that at half duty), so 3 periods leave < 1%.
+  localparam int RESTORE_PERIODS = 3;
 
   logic sync1;  // first synchroniser stage
   logic run;    // second stage: chopping enabled
@@ -38,6 +50,27 @@ module lfp_ctrl (
       run   <= sync1;
     end
   end
+
+  logic [1:0] cnt;    // chop periods of restore done since run rose or DET fell
+  logic       det_s;  // DET sampled on PHI1 (DET is an analog level, slow against PHI1)
+  logic       done;
+  assign done = (cnt == 2'(RESTORE_PERIODS));
+
+  always_ff @(posedge PHI1 or negedge EN) begin
+    if (!EN) begin
+      det_s <= 1'b0;
+      cnt   <= '0;
+    end else begin
+      det_s <= DET;
+      if (det_s)
+        cnt <= '0;
+      else if (run && !done)
+        cnt <= cnt + 2'd1;
+    end
+  end
+
+  assign rst  = PHI2 & run & (~done | DET);
+  assign rstb = ~rst;
 
   assign ch1  = PHI1 | ~run;
   assign ch1b = ~ch1;

@@ -27,10 +27,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "lfp_ctrl"
 # Port order fixed by the block interfaces.
 PORTS = (["vdd", "vss", "EN", "PHI1", "PHI2"]
-         + [f"TRIM{i}" for i in range(6)]
+         + [f"TRIM{i}" for i in range(6)] + ["DET"]
          + ["ch1", "ch1b", "ch2", "ch2b", "en", "enb"]
          + [f"t{i}" for i in range(5)] + [f"t{i}b" for i in range(5)]
-         + ["sgn", "sgnb"])
+         + ["sgn", "sgnb", "rst", "rstb"])
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONST = {"0": "vss", "1": "vdd"}
 # Pin names that are outputs in every sky130_fd_sc_hd cell; used only when the JSON gives
