@@ -21,11 +21,14 @@ BENCH = Path(__file__).with_name("ripple_run.sp")
 # about 0.1 mV at tt (ILSB 20 nA / gm1 0.19 mS), with unity DC gain from the OTA's input offset to
 # op - on; positive: a positive code raises the signed ripple (lfp.trim's convention).
 EXPECTED_SLOPE = 0.1e-3
+# The analog cells that signoff must hand over in $SIGNOFF_NETLIST (its `cell` list in
+# signoff/lfp.toml): the drawn core as extracted, and the schematic blocks around it.
+NEED = ("lfp_core", "lfp_chop", "lfp_bias", "lfp_pseudor", "lfp_restore")
 
 
 def capture(folder, code, temp):
     params = {k.lower(): v for k, v in trim.pins(code).items()}
-    d = deck.run(deck.build(BENCH, params, temp=temp), folder / f"t{temp}_c{code:+d}", "run")
+    d = deck.run(deck.build(BENCH, params, temp=temp, need=NEED), folder / f"t{temp}_c{code:+d}", "run")
     run = post.Run(d)
     run.check_op(1, 0, 1)
     c = measure.read_wrdata(d / "capture.txt", ["time", "v(outp)", "v(outn)", "v(phi1)"])

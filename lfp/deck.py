@@ -79,9 +79,15 @@ def cells() -> tuple[str, set]:
     return Path(n).read_text(), subckt_names(n)
 
 
-def build(bench, params: dict, temp=None) -> str:
-    """A whole deck: header, cells, the bench's parameters, the bench inlined."""
+def build(bench, params: dict, temp=None, need=()) -> str:
+    """A whole deck: header, cells, the bench's parameters, the bench inlined. `need` names the
+    cells that signoff must hand over (the extracted core among them): a netlist that lacks one
+    fails, since the bench's own schematic copy would otherwise stand in for it unseen."""
     text, names = cells()
+    missing = sorted(c for c in need if c.lower() not in names)
+    if missing:
+        raise DeckError(f"the netlist from signoff ({os.environ.get('SIGNOFF_NETLIST')}) lacks "
+                        f"{', '.join(missing)}, which this bench needs from it")
     lines = [f"* {Path(bench).name}, built by lfp.deck", header(temp), text]
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines.append(inline(bench, frozenset(names)))

@@ -56,3 +56,27 @@ def test_deck_params():
     assert p["trim5"] == 1
     with pytest.raises(post.BenchError):
         post.deck_params(CASES / "none.sp")
+
+
+def _signoff_env(tmp_path, monkeypatch, netlist_text):
+    h = tmp_path / "header.spice"
+    h.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    n = tmp_path / "cells.spice"
+    n.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(h))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(n))
+
+
+def test_build_fails_when_the_netlist_lacks_a_needed_cell(tmp_path, monkeypatch):
+    # signoff handed over only 'leaf'; the bench needs 'keep' (say, the extracted core) as well
+    _signoff_env(tmp_path, monkeypatch, ".subckt leaf a b\nr1 a b 2k\n.ends\n")
+    with pytest.raises(deck.DeckError, match="lacks keep"):
+        deck.build(CASES / "deck_top.sp", {}, need=("leaf", "keep"))
+
+
+def test_build_takes_the_needed_cells_from_the_netlist(tmp_path, monkeypatch):
+    _signoff_env(tmp_path, monkeypatch,
+                 ".subckt leaf a b\nr1 a b 2k\n.ends\n.subckt keep a b\nr9 a b 5k\n.ends\n")
+    text = deck.build(CASES / "deck_top.sp", {"vid": 0}, need=("leaf", "KEEP"))
+    assert "r9 a b 5k" in text                  # signoff's copy
+    assert text.count(".subckt keep") == 1      # the bench's own copy dropped

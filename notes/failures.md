@@ -89,3 +89,30 @@ in ngspice at the corner named.
    the 1e11 ohm that noise and the pseudo-resistor's high-pass need. Cause: the low-Vt device's
    subthreshold current at Vsg = 0 at ff 70 C. Next to try: a path switched by a detector of the clamp
    current, so it is open in normal operation whatever its leakage.
+2. **A restore path switched by lfp_ctrl and a detector (kept: cir/lfp_restore.spice).** Two
+   pfet_01v8 w=0.42 l=10 in series per side, op -> gn and on -> gp, gate rstb, closed during PHI2 for
+   the first three chop periods after run rises and whenever the detector (a replica of the input
+   pair and its clamp) sees the pair cut off. First cut with the switch's n-well on op: in each
+   power-down (EN low pulls op to 0 V) the gn-side p+ junction forward-biased and discharged gn by
+   60 mV. Fix: the well on the switch's middle node, as the pseudo-resistor's wells are. The bench
+   recover at tt (schematic, 2026-12-24): 37.4 dB with a fixed window after run rises; 39.83 dB (met)
+   once a high detector restarts the window.
+
+## Layout (layout/)
+
+- **Shorted dummies kept by the kit's netgen set-up.** The trim row's and the OTA pair's end dummies
+  (gate, source and drain on one net) stayed in the kit-setup netgen comparison as extra devices.
+  signoff's matcher drops shorted dummies; the dummies' gates must sit on their own poly, tied to the
+  net they short (vdd for the trim row), not on a neighbour's gate.
+- **The input pair first drawn as a two-row quad** put the two sides' centroids 4.4 um apart in y
+  (the rows' drain/source order differs). Fix: one row of drain pairs at +-(1..5) pitches, A at -1 -2
+  -3 +2 +4 and B at -4 -5 +1 +3 +5: both centroids on the axis.
+- **The OTA's first Magic run gave 44 errors** (li.3 li spacing at the gate pads, li.1 narrow li,
+  via.5a via enclosure). Fix: gate pads staggered on two tracks and via pads grown to the enclosure.
+- **The Miller piece's substrate taps were drawn with reversed coordinates**, so the implant
+  rectangle shrank to nothing: 176 Magic errors. Fix: the tap function sorts its corners.
+- **The CMFB's via pads broke m1.2** (met1 spacing) between adjacent source and drain pads. Fix: pads
+  staggered.
+- **The core's first routing broke m3.6** (minimum met3 area) at lone via stacks with 0.5 um
+  landings, ran wires past the cell box, and had long x1p/x1n trunks from the trim DAC. Fix: landings
+  sized to the area rule, runs clipped to the box, the trim DAC mirrored so its switches face the OTA.
