@@ -156,13 +156,7 @@ def _tian(run: Run, mode: str):
 
 def loop(run: Run):
     run.check_op(1, 0, 1)
-    out = {}
-    for mode, key in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
-        r = _tian(run, mode)
-        out[key] = r["pm"]
-        out[f"{mode}_fu_khz"] = r["fu_khz"]
-        out[f"{mode}_t0_db"] = r["t0_db"]
-    return out
+    return _loops(run)
 
 
 def core_loop(run: Run):
@@ -170,6 +164,45 @@ def core_loop(run: Run):
     run.check_op(1, 0, 1, rst=None)
     r = _tian(run, "dm")
     return {"pm_deg": r["pm"], "dm_fu_khz": r["fu_khz"], "dm_t0_db": r["t0_db"]}
+
+
+RESTORE_OP_MAX = 5e-3     # V: gn - op and gp - on with the restore path closed
+
+
+def loop_rst(run: Run):
+    """The channel's loops with the restore path held closed (bench loop_rst): static crossed
+    phase, no logic, so rstb is checked low here in place of rst high."""
+    run.check_op(0, 1, 1, rst=None)
+    rstb = [k for k in run.data("op.txt") if k.lower() == "v(rstb)"]
+    if len(rstb) != 1:
+        raise BenchError("loop_rst: op.txt has no column v(rstb)")
+    op = run.data("op.txt")
+    v = float(op[rstb[0]][0])
+    if v > 0.1 * run.vdd:
+        raise BenchError(f"loop_rst: rstb is {v:.3f} V at the operating point: the restore path "
+                         f"is not closed")
+    # the closed path joins gn to op and gp to on; a point where they differ is not the DC
+    # solution (ngspice's transient fallback can stop on such a state)
+    for a, b in (("gn", "op"), ("gp", "on")):
+        cols = {k.lower(): k for k in op}
+        if f"v({a})" not in cols or f"v({b})" not in cols:
+            raise BenchError(f"loop_rst: op.txt lacks v({a}) or v({b})")
+        d = float(op[cols[f"v({a})"]][0]) - float(op[cols[f"v({b})"]][0])
+        if abs(d) > RESTORE_OP_MAX:
+            raise BenchError(f"loop_rst: v({a}) - v({b}) = {d * 1e3:.1f} mV at the operating point "
+                             f"with the restore path closed (at most {RESTORE_OP_MAX * 1e3:g} mV): "
+                             f"not a DC solution")
+    return _loops(run)
+
+
+def _loops(run: Run):
+    out = {}
+    for mode, key in (("dm", "pm_deg"), ("cm", "cm_pm_deg")):
+        r = _tian(run, mode)
+        out[key] = r["pm"]
+        out[f"{mode}_fu_khz"] = r["fu_khz"]
+        out[f"{mode}_t0_db"] = r["t0_db"]
+    return out
 
 
 def noise(run: Run):
@@ -309,9 +342,9 @@ def startup(run: Run):
     return out
 
 
-BENCHES = {"gain": gain, "settle": settle, "loop": loop, "core_loop": core_loop, "noise": noise, "psrr": psrr,
-           "psrr_hf": psrr_hf, "channel": channel, "recover": recover, "startup": startup,
-           "trimstep": trimstep}
+BENCHES = {"gain": gain, "settle": settle, "loop": loop, "core_loop": core_loop,
+           "loop_rst": loop_rst, "noise": noise, "psrr": psrr, "psrr_hf": psrr_hf,
+           "channel": channel, "recover": recover, "startup": startup, "trimstep": trimstep}
 
 
 def main(argv=None):

@@ -116,3 +116,17 @@ in ngspice at the corner named.
 - **The core's first routing broke m3.6** (minimum met3 area) at lone via stacks with 0.5 um
   landings, ran wires past the cell box, and had long x1p/x1n trunks from the trim DAC. Fix: landings
   sized to the area rule, runs clipped to the box, the trim DAC mirrored so its switches face the OTA.
+
+## Loop with the restore path closed (bench loop_rst)
+
+- **Pseudo-resistors and the restore path first hung on the OTA's driving side (op/on) of Tian's
+  probe.** The resistive feedback then bypassed the probe, and the measured differential loop fell as
+  1/f from DC (T = -84 dB at 1 Hz), a wrong loop, not a wrong circuit. Fix: both hang on the probe's
+  load side (opx/onx), as the channel's sense input does, so every feedback path runs through it.
+- **The operating point at ss 0 C came from ngspice's transient fallback**, which stopped on a state
+  with gp and gn near 1.21 V and op, on near 0.93 V: the .ac around it gave a differential loop of
+  7 dB, a margin that meant nothing. By hand the same deck converged directly, because signoff runs
+  ngspice with the kit's init file (ngbehavior=hsa) and a hand run without it does not. Fix: a
+  .nodeset of gp, gn, op and on at 0.43*vdd (source stepping then converges at every corner), and
+  lfp.post loop_rst fails when gn - op or gp - on exceeds 5 mV at the .op (the closed path must
+  join them at DC).
