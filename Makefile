@@ -10,6 +10,7 @@
 #   make crossings  the shortest benches at the corners' crossings (outside CI; notes/crossings.md)
 #   make mismatch   the trim and ripple over 30 mismatch samples at tt, seed 2026 (outside CI;
 #                   build/mismatch/mismatch.md, notes/mismatch.md)
+#   make restore-off the restore path's off-state leakage at ff 70 C (outside CI; notes/restore.md)
 #   make clean
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -18,7 +19,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png test pytest signoff demo sim tables plots crossings mismatch clean
+.PHONY: all logic layout layout-png test pytest signoff demo sim tables plots crossings mismatch restore-off clean
 
 all: logic layout
 
@@ -76,6 +77,9 @@ mismatch: all
 	signoff sim signoff/lfp.toml ripple --corner tt --samples $(MISMATCH_SAMPLES) \
 	  --seed $(MISMATCH_SEED) -j 2 --out build/mismatch || echo "== signoff sim exited non-zero; the table lists each sample"
 	$(PYTHON) -m lfp.mismatch build/mismatch build/mismatch/mismatch.md
+
+restore-off: all
+	signoff sim runs/lfp_runs.toml restore_off --corner ff -j 1 --out build/restore_off
 
 plots:
 	$(PYTHON) -m lfp.plots datasheet
