@@ -33,7 +33,7 @@ import part_mcc    # noqa: E402  (draw_miller, draw_cmfb, draw_chop)
 import part_ota    # noqa: E402
 import part_trim   # noqa: E402
 
-# GDS layer, datatype (layout-facts.md section 1)
+# GDS layer, datatype (SKY130 layout facts for a gdstk-drawn OTA core, section 1, GDS layer/datatype)
 VIA2, MET3, VIA3, MET4 = (69, 44), (70, 20), (70, 44), (71, 20)
 PIN3, PIN4 = (70, 16), (71, 16)
 CAPM = (89, 44)
@@ -108,7 +108,7 @@ class Router:
 
     def pin(self, lay, net, x0, y0, x1, y1):
         """Port: pin rectangle on the metal's datatype 16 inside drawn metal of the net, plus TEXT
-        on the same layer/datatype (layout-facts.md: X/5 text gives no port)."""
+        on the same layer/datatype (SKY130 layout facts for a gdstk-drawn OTA core, traps seen: X/5 text gives no port)."""
         self.rect(lay, x0, y0, x1, y1)
         self.c.add(gdstk.Label(net, (g((x0 + x1) / 2), g((y0 + y1) / 2)),
                                layer=lay[0], texttype=lay[1]))

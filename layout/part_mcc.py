@@ -4,7 +4,7 @@ draw_miller(lib), draw_cmfb(lib), draw_chop(lib) each add one cell to `lib` and 
 (cell, ports); ports = {net: (x, y) or [(x, y), ...]}, centres of met2 landing pads (0.7 x 0.7)
 in the piece's own coordinates, lower left of the bounding box at (0, 0).
 Wiring inside a piece: li1, met1, met2 only (met3/met4 only for the MIM capacitors of the Miller
-piece). Rules and device recipes: /work/shared/layout-facts.md.
+piece). Rules and device recipes: SKY130 layout facts for a gdstk-drawn OTA core, sections 3 and 4.
 Run as a script: writes the test GDS files to build/h2/.
 """
 import os

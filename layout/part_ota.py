@@ -33,13 +33,13 @@ Units: nm integers inside (every value a multiple of 5, so the 0.005 um grid hol
 """
 import gdstk
 
-# GDS layer, datatype (layout-facts.md section 1)
+# GDS layer, datatype (SKY130 layout facts for a gdstk-drawn OTA core, section 1, GDS layer/datatype)
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA, MET2 = (68, 44), (69, 20)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 
-# ---- recipe values (layout-facts.md section 4), nm ---------------------------------------------
+# ---- recipe values (SKY130 layout facts for a gdstk-drawn OTA core, section 4, working recipe), nm ---------------------------------------------
 SD = 290        # contacted S/D diffusion between gates: one licon column
 ENDCAP = 130    # poly past the diff on the far side (poly.8)
 BAR0 = 155      # gate head poly starts this far from the diff

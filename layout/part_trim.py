@@ -26,7 +26,7 @@ All units um on the 0.005 grid; li1, met1 and met2 only (met3/met4 stay free for
 """
 import gdstk
 
-# GDS layer, datatype (layout-facts.md section 1)
+# GDS layer, datatype (SKY130 layout facts for a gdstk-drawn OTA core, section 1, GDS layer/datatype)
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA, MET2 = (68, 44), (69, 20)
