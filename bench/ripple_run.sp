@@ -4,9 +4,11 @@
 * procedure's step after a code change: EN low from ten0 to ten1, which starts lfp_ctrl's restore
 * window again (run rises two PHI1 periods after EN, the restore path closes in the PHI2 phases
 * of the next three periods, until 1.25 ms). The capture is the differential output, its common
-* mode and PHI1 from tcap on (after the restore has let go), resampled at 5 MHz.
+* mode and PHI1 from tcap on (after the restore has let go), resampled at 5 MHz. tcap lies just
+* before the PHI1 rise at 1.5 ms, so the capture holds the rises at 1.5, 1.75 and 2.0 ms: two
+* whole chop periods (from 1.5 ms exactly, PHI1 is already high and the first rise is missed).
 .include ../cir/lfp_channel.spice
-.param vid=0 fin=100 ten0=20u ten1=30u tcap=1.5m
+.param vid=0 fin=100 ten0=20u ten1=30u tcap=1.49m
 .include inc/source.sp
 .include inc/clocks_chop.sp
 .include inc/en_toggle.sp
