@@ -1,8 +1,8 @@
 * loop_rst: the channel's differential and common-mode loop gain with the restore path held closed
-* (lfp_restore's rstb at 0 V), as it is during PHI2 of the restore window after EN rises (design
+* (lfp_restore's rst at vdd), as it is during PHI2 of the restore window after EN rises (design
 * review, second round: the restore path is a lag network with Cfb; its zero must lie well under
 * the loop crossover). Static crossed phase (ch2 high), the phase in which the path closes. The
-* channel's analog blocks with the chopper drives, enable, trim code 0 and rstb as static levels
+* channel's analog blocks with the chopper drives, enable, trim code 0 and rst as static levels
 * through 1 kOhm: lfp_ctrl is not part of this bench, since it opens the path at every static
 * operating point. Tian's probe between the OTA output (op/on) and the core's sense input
 * (opx/onx), driven differentially, then in common (lfp.post loop_rst).
@@ -23,7 +23,7 @@ rsg hi sgnb 1k
 rch1 0 ch1 1k
 rch2b 0 ch2b 1k
 renb 0 enb 1k
-rrstb 0 rstb 1k
+rrst hi rst 1k
 * trim code 0: t0..t4 and sgn tied low
 rtr 0 t0 1k
 xbias vdd 0 en enb vbp vbn vcm vclamp lfp_bias
@@ -37,7 +37,7 @@ xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=0.42 wp=1.26 l=0.15
 * op/on in the channel), so that every feedback path runs through the probe
 xprn opx gn lfp_pseudor
 xprp onx gp lfp_pseudor
-xrst vdd 0 gp gn opx onx vbp vbn vclamp rstb det enb lfp_restore
+xrst vdd 0 gp gn opx onx vbp vbn vclamp rst det enb lfp_restore
 xdut vdd 0 gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
 + t0 t0 t0 t0 t0 t0 sgnb lfp_core
 .include inc/loads.sp
@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(ch1) v(ch2) v(en) v(rstb) v(op) v(on) v(gp) v(gn)
+wrdata op.txt v(ch1) v(ch2) v(en) v(rst) v(op) v(on) v(gp) v(gn)
 * differential: voltage injection, then current injection
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0

@@ -1,6 +1,6 @@
 * restore_off: the restore path's off-state leakage into the OTA inputs (design review, second
-* round, S3: whatever sits on gp/gn). One lfp_restore with its bias from lfp_bias (EN high), rstb at
-* vdd (path open). op and on at the CMFB's common mode (vcm, 15/36 of vdd); gn and gp forced from
+* round, S3: whatever sits on gp/gn). One lfp_restore with its bias from lfp_bias (EN high), rst at
+* 0 V (path open). op and on at the CMFB's common mode (vcm, 15/36 of vdd); gn and gp forced from
 * ammeter sources at vcm + vd and vcm - vd, vd = 10 mV, the largest offset the pseudo-resistors
 * carry in a trimmed channel. Printed, in fA (current out of the source into the node):
 *   ignd_fa  the current into gn, igpd_fa into gp, at +-vd
@@ -23,14 +23,14 @@ vgn gnx2 gnx {vd}
 vgp gpx2 gpx {-vd}
 vign gnx2 gn 0
 vigp gpx2 gp 0
-vrstb rstb 0 {vdd}
-xrst vdd 0 gp gn op on vbp vbn vclamp rstb det enb lfp_restore
+vrst rst 0 0
+xrst vdd 0 gp gn op on vbp vbn vclamp rst det enb lfp_restore
 * the same with 0 V across: the common leakage
 egn0 gn0 0 vcm 0 1
 vign0 gn0 gn0x 0
 egp0 gp0 0 vcm 0 1
 vigp0 gp0 gp0x 0
-xrst0 vdd 0 gp0x gn0x op on vbp vbn vclamp rstb det0 enb lfp_restore
+xrst0 vdd 0 gp0x gn0x op on vbp vbn vclamp rst det0 enb lfp_restore
 .control
 set num_threads=1
 option gmin=1e-18

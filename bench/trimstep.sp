@@ -9,7 +9,7 @@
 * ending tend - tcode after the change; the figure is |r(s) - r(r31)| over the step
 * |r(r31) - r(r0)|, in % (lfp.post trimstep).
 .include ../cir/lfp_channel.spice
-.param vid=0 fin=100 tcode=20u ten0=40u ten1=50u tcap=1.5m tend=2.5m
+.param vid=0 fin=100 tcode=20u ten0=40u ten1=50u tcap=3.49m tend=4.5m
 .include inc/clocks_chop.sp
 vdd vdd 0 {vdd}
 vcmi incm 0 0.9
@@ -60,7 +60,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xs.xch.ch1) v(xs.xch.ch2) v(xs.xch.en) v(xs.xch.rst)
 save v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
-tran 0.2u 2.5m 0 0.5u
+tran 0.2u 4.5m 0 0.5u
 linearize v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
 wrdata tran.txt v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
 .endc

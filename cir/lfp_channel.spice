@@ -35,7 +35,7 @@ xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=0.42 wp=1.26 l=0.1
 xprn op gn lfp_pseudor
 xprp on gp lfp_pseudor
 * restore path beside the pseudo-resistors (op -> gn, on -> gp) and its detector
-xrst vdd vss gp gn op on vbp vbn vclamp rstb det enb lfp_restore
+xrst vdd vss gp gn op on vbp vbn vclamp rst det enb lfp_restore
 xcore vdd vss gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
 + t0 t1 t2 t3 t4 sgn sgnb lfp_core
 * estimated loads: MIM bottom plates (about 2% of Cin to substrate, not in the kit's model) and

@@ -3,23 +3,43 @@
 * The pseudo-resistors (lfp_pseudor) alone hold the OTA inputs' DC: 1e11..1e15 ohm near 0 V, so a
 * trim code change, the start of chopping or the electrode common mode arriving late shows at the
 * output with the capacitive noise gain (about 110) for tau_p = Rp*Cfb, seconds. This block closes
-* a second DC path beside each pseudo-resistor, op -> gn and on -> gp, while rstb is low (lfp_ctrl:
+* a second DC path beside each pseudo-resistor, op -> gn and on -> gp, while rst is high (lfp_ctrl:
 * PHI2 phases of the first chop periods after run rises, and whenever det is high).
 *
-* Restore switch, per side: two pfet_01v8 w=0.42 l=10 in series (one l=20 device has no valid ss
-* model bin at w=0.42), gate rstb, both in one n-well tied to their middle node (sp, sn), as the
-* pseudo-resistor's wells are: no well junction from gn to a supply, and none that conducts when
-* EN low pulls op to 0 V (a first cut with the well on op discharged gn by 60 mV through the
-* gn-side p+ in each power-down: notes/failures.md). With rstb at 0 V and op near vcm the devices sit in weak inversion: a scratch run
-* (10 mV across, gmin 1e-15) gives about 28 Mohm at ff 70 C 1.89 V, 150 Mohm at tt, 0.7 Gohm at
-* ss 0 C 1.71 V. The path is a lag network with Cfb: its zero 1/(2 pi R Cfb) is at most 57 kHz
-* (ff 70 C), under the loop crossover (150..250 kHz) by 3x or more, so the loop stays stable
-* with it closed (bench loop_rst). The differential DC settles in about R*Cfb = 3..70 us. With gn
-* far above op (the late common mode: gn near 1.6 V, op near 0.8 V) the gn side becomes the
-* source, vsg reaches 1.6 V and the path conducts strongly: it pulls the inputs back in
-* microseconds. Off (rstb = vdd): vsg = -1 V, deep off. Charge at release: weak inversion holds
-* little channel charge; what is left is the gate overlap (about 0.1 fF x 1.8 V) and lands alike
-* on both sides.
+* Restore switch, per side: two pfet_01v8 w=1.68 l=0.5 in series, both in one n-well tied to their
+* middle node (sp, sn), as the pseudo-resistor's wells are: no well junction from gn to a supply,
+* and none that conducts when EN low pulls op to 0 V (a first cut with the well on op discharged
+* gn by 60 mV through the gn-side p+ in each power-down: notes/failures.md). Their gate rg is a
+* replica bias while rst is high and vdd while it is low.
+*
+* Why a replica bias (notes/failures.md, trim settling): a first cut drove the gate to 0 V. In
+* weak inversion its resistance then spread from 28 Mohm (ff 70 C) to 0.7 Gohm (ss 0 C), and the
+* slow corners could not settle the inputs' common mode: a code change moves the outputs' common
+* mode (the DAC's current is half common mode, about 1.2 mV a code through the CMFB), the inputs'
+* common mode follows only through R*(Cin + Cp), and the two switches, whose gate-source voltages
+* differ by the OTA's offset, turn that common-mode current into a differential error that stays
+* at release. With the gate at vgr, the diode voltage of a replica carrying a set current per
+* stack, each switch conducts like the replica: near 0 V across, R = k*Ut/Ir with k about 1.5 (two
+* devices in series), that is 39 Mohm at 1 nA at tt, and the same within about 25 % at ss 0 C and
+* ff 70 C (scratch runs, 10 mV across). Its lag zero with Cfb, 1/(2 pi R Cfb), is at about 40..55 kHz,
+* under the loop crossover (150..250 kHz) by 3x or more (bench loop_rst); the differential settles
+* in R*Cfb, about 4 us, the common mode in R*(Cin + Cp), about 0.5 ms of closed time.
+*
+* Replica: 20 stacks like the switch (10 with their source on op, 10 on on, so vgr follows the
+* outputs' common mode, where the switches' sources sit), diode-connected at vgr, fed by the sink
+* xk1..xk8: eight nfet_01v8 w=0.42 l=10 in series at vbn (about 20 nA at tt, 16 nA at ss 0 C,
+* 28 nA at ff 70 C; l=20 has no valid ss bin at w=0.42), so about 1 nA a stack. w=1.68 (four times
+* the first cut's w=0.42 l=1 per stack) keeps vgr above 50 mV at ss 0 C 1.71 V, where the sink still
+* has room; at tt vgr is about 0.18 V, at ff 70 C about 0.32 V. The replica draws 10 nA from each
+* output, against microamps in the OTA's second stage. In power-down (vbn at vss) the sink is off
+* and rst is low, so rg sits at vdd.
+*
+* Gate mux: xgp (pfet, gate rst) holds rg at vdd while rst is low: vsg of the switches is then
+* -1 V or less, deep off (bench restore_off: off resistance at ff 70 C). xgn (nfet, gate rst)
+* passes vgr to rg while rst is high.
+*
+* Charge at release: rg swings from vgr to vdd; each switch's gate overlap (about 0.5 fF) takes
+* about 0.8 fC to each input, alike on both sides (the trim procedure captures after the release).
 *
 * Detector: a small replica of the OTA's input stage and clamp. xdp/xdn (pfet_01v8_lvt, gates on
 * gp/gn, at the OTA pair's current density: 1 uA in w=8 against 12 uA in w=200) share the tail tr
@@ -30,13 +50,32 @@
 * low in power-down (the bias is off then and det would float into lfp_ctrl's DET input).
 * Junction areas: single finger per instance, ad = as = 0.29*w, pd = ps = 2*(w + 0.29).
 
-.subckt lfp_restore vdd vss gp gn op on vbp vbn vclamp rstb det enb
+.subckt lfp_restore vdd vss gp gn op on vbp vbn vclamp rst det enb
 
-* ---- restore switches ---------------------------------------------------------------------------
-xsp1 op rstb sp sp sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xsp2 sp rstb gn sp sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xsn1 on rstb sn sn sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xsn2 sn rstb gp sn sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* ---- restore switches: gate rg ----------------------------------------------------------------
+xsp1 op rg sp sp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xsp2 sp rg gn sp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xsn1 on rg sn sn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xsn2 sn rg gp sn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+
+* ---- replica: 2 x 10 stacks like the switches, diode-connected at vgr (m=10: meant to average) ---
+xrp1 op vgr rmp rmp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xrp2 rmp vgr vgr rmp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xrn1 on vgr rmn rmn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+xrn2 rmn vgr vgr rmn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
+* sink: eight w=0.42 l=10 in series at vbn, about 20 nA at tt
+xk1 vgr vbn k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk2 k1 vbn k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk3 k2 vbn k3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk4 k3 vbn k4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk5 k4 vbn k5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk6 k5 vbn k6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk7 k6 vbn k7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk8 k7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+
+* ---- gate mux: rg = vdd (rst low) or vgr (rst high) -----------------------------------------------
+xgp rg rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xgn rg rst vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * ---- detector -----------------------------------------------------------------------------------
 * replica tail: two unit PMOS (w=2 l=4) at vbp = 2 uA

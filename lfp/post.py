@@ -171,15 +171,15 @@ RESTORE_OP_MAX = 5e-3     # V: gn - op and gp - on with the restore path closed
 
 def loop_rst(run: Run):
     """The channel's loops with the restore path held closed (bench loop_rst): static crossed
-    phase, no logic, so rstb is checked low here in place of rst high."""
+    phase, no logic, so rst is checked high here as a static level."""
     run.check_op(0, 1, 1, rst=None)
-    rstb = [k for k in run.data("op.txt") if k.lower() == "v(rstb)"]
-    if len(rstb) != 1:
-        raise BenchError("loop_rst: op.txt has no column v(rstb)")
     op = run.data("op.txt")
-    v = float(op[rstb[0]][0])
-    if v > 0.1 * run.vdd:
-        raise BenchError(f"loop_rst: rstb is {v:.3f} V at the operating point: the restore path "
+    rst = [k for k in op if k.lower() == "v(rst)"]
+    if len(rst) != 1:
+        raise BenchError("loop_rst: op.txt has no column v(rst)")
+    v = float(op[rst[0]][0])
+    if v < 0.9 * run.vdd:
+        raise BenchError(f"loop_rst: rst is {v:.3f} V at the operating point: the restore path "
                          f"is not closed")
     # the closed path joins gn to op and gp to on; a point where they differ is not the DC
     # solution (ngspice's transient fallback can stop on such a state)

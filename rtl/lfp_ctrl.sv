@@ -34,9 +34,12 @@ module lfp_ctrl (
     output logic       rstb
 );
 
-  // 3 chop periods (750 us) of restore: the restore path settles the OTA's differential DC in
-  // R*Cfb (R <= 0.7 Gohm at ss 0 C: 70 us, twice that at half duty), so 3 periods leave < 1%.
-  localparam int RESTORE_PERIODS = 3;
+  // 12 chop periods (3 ms) of restore. The differential settles in R*Cfb (R about 40 Mohm, replica
+  // biased in lfp_restore: 4 us), but after a trim code change the inputs' common mode must follow
+  // the outputs' (the DAC's current moves it by about 1.2 mV a code) through R*(Cin + Cp), about
+  // 0.5 ms of closed time, and the path is closed only in PHI2: 12 periods are 1.5 ms closed, about
+  // 3 such time constants (notes/failures.md, trim settling; bench trimstep).
+  localparam int RESTORE_PERIODS = 12;
 
   logic sync1;  // first synchroniser stage
   logic run;    // second stage: chopping enabled
@@ -51,10 +54,10 @@ module lfp_ctrl (
     end
   end
 
-  logic [1:0] cnt;    // chop periods of restore done since run rose or DET fell
+  logic [3:0] cnt;    // chop periods of restore done since run rose or DET fell
   logic       det_s;  // DET sampled on PHI1 (DET is an analog level, slow against PHI1)
   logic       done;
-  assign done = (cnt == 2'(RESTORE_PERIODS));
+  assign done = (cnt == 4'(RESTORE_PERIODS));
 
   always_ff @(posedge PHI1 or negedge EN) begin
     if (!EN) begin
@@ -65,7 +68,7 @@ module lfp_ctrl (
       if (det_s)
         cnt <= '0;
       else if (run && !done)
-        cnt <= cnt + 2'd1;
+        cnt <= cnt + 4'd1;
     end
   end
 
