@@ -130,3 +130,31 @@ in ngspice at the corner named.
   .nodeset of gp, gn, op and on at 0.43*vdd (source stepping then converges at every corner), and
   lfp.post loop_rst fails when gn - op or gp - on exceeds 5 mV at the .op (the closed path must
   join them at DC).
+
+## Attempts on the trim's settling time (bench trimstep; design review, second round, S2)
+
+The bench: three channels at tt, input shorted; s steps its code 0 -> +31 at 20 us, then the
+procedure's EN toggle; r31 sits at +31 from its operating point with the same toggle; the figure is
+|ripple(s) - ripple(r31)| over the step |ripple(r31) - ripple(r0)|, at most 10 % within 20 ms.
+
+1. **Restore switch with its gate at 0 V, three chop periods of restore (first cut, not kept).**
+   trimstep at tt on the extracted core (2026-12-25): 71 % (s 4.52 mV against r31 2.64 mV). A scratch
+   run of the same deck with the OTA's inputs and outputs saved showed why: the restore did join gn
+   to op in the differential (gn - gp = -3.23 mV in both channels), but after the window gn - op and
+   gp - on were still +27 and +26 mV in s against -2.6 and -2.1 mV in r31. The code change had moved
+   the outputs' common mode from 0.767 to 0.730 V (the DAC's 0.62 uA is half common mode, about
+   1.2 mV a code through the CMFB), the inputs' common mode follows only through R*(Cin + Cp)
+   (milliseconds at tt with R about 150 Mohm, 0.7 Gohm at ss), and the two switches, whose
+   gate-source voltages differ by the OTA's offset (3.2 mV: about 8 % in weak inversion), turn
+   the common-mode current into a differential error: 1.9 mV at the output, held at release.
+   Fix (attempt 2): a switch resistance that does not spread over corners, so that a longer window
+   settles the common mode at ss too.
+2. **Replica-biased gate, twelve chop periods (kept).** The switch's gate is driven to the diode
+   voltage of a replica (20 stacks at about 1 nA each from a sink at vbn), so R is about 39 Mohm at
+   tt and within about 25 % at ss 0 C and ff 70 C (scratch runs of lfp_restore with lfp_bias at the
+   three corners, 10 mV across); the window grows from 3 to 12 chop periods (1.5 ms closed). A first
+   try of the replica with w=0.42 devices left the replica's diode at 6 mV at ss 0 C (no room for its
+   sink); low-Vt devices gave 16 Mohm at ff 70 C against 72 Mohm at ss (their weak-inversion
+   resistance does not follow the replica current there); w=1.68 regular devices keep it above
+   50 mV. Loop with the path closed (bench loop_rst, extracted core, 2026-12-25): 83.6 / 94.8 /
+   81.2 deg at tt / ss / ff.
