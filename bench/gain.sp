@@ -5,7 +5,12 @@
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 .include inc/source.sp
 .include inc/clocks_chop.sp
-.include inc/pins.sp
+* EN low from ten0 to ten1: lfp_ctrl starts from its reset, so its restore window (three chop
+* periods after run rises, until 1.25 ms) is where the measurement expects it
+.param ten0=20u ten1=30u
+.include inc/en_toggle.sp
+ren en_s en 1k
+.include inc/trim_pins.sp
 .include inc/loads.sp
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel

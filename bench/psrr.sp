@@ -7,7 +7,12 @@
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 .include inc/source.sp
 .include inc/clocks_chop.sp
-.include inc/pins.sp
+* EN low from ten0 to ten1: lfp_ctrl starts from its reset, so its restore window (three chop
+* periods after run rises, until 1.25 ms) is where the measurement expects it
+.param ten0=20u ten1=30u
+.include inc/en_toggle.sp
+ren en_s en 1k
+.include inc/trim_pins.sp
 .include inc/loads.sp
 vdd1 vdd_a 0 dc {vdd} sin({vdd} {vsup} {fs1})
 vdd2 vdd vdd_a dc 0 sin(0 {vsup} {fs2})

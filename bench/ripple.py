@@ -3,7 +3,7 @@
 
 A command bench: signoff runs it once for each corner and mismatch sample with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST set; each code and temperature is its own deck (bench/ripple_run.sp), its own
-operating point, then the procedure's EN toggle and a 4 ms transient whose last 0.5 ms (two chop
+operating point, then the procedure's EN toggle and a 2 ms transient whose last 0.5 ms (two chop
 periods, after the restore window) is the capture. Exits non-zero when a simulation or the trim
 fails.
 """

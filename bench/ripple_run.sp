@@ -3,12 +3,15 @@
 * from t = 0, 10 pF loads. Each code and temperature has its own operating point; then the
 * procedure's step after a code change: EN low from ten0 to ten1, which starts lfp_ctrl's restore
 * window again (run rises two PHI1 periods after EN, the restore path closes in the PHI2 phases
-* of the next twelve periods, until 3.5 ms). The capture is the differential output, its common
-* mode and PHI1 from tcap on (after the restore has let go), resampled at 5 MHz. tcap lies just
-* before the PHI1 rise at 3.5 ms, so the capture holds the rises at 3.5, 3.75 and 4.0 ms: two
-* whole chop periods (from 3.5 ms exactly, PHI1 is already high and the first rise is missed).
+* of the next three periods, until 1.25 ms). Each deck starts at its own code's operating point, so
+* no code change happens within it (the longer window after a code change, and how close the
+* procedure's capture comes to this one, is bench trimstep's). The capture is the differential
+* output, its common mode and PHI1 from tcap on (after the restore has let go), resampled at 5 MHz.
+* tcap lies just before the PHI1 rise at 1.5 ms, so the capture holds the rises at 1.5, 1.75 and
+* 2.0 ms: two whole chop periods (from 1.5 ms exactly, PHI1 is already high and the first rise is
+* missed).
 .include ../cir/lfp_channel.spice
-.param vid=0 fin=100 ten0=20u ten1=30u tcap=3.49m
+.param vid=0 fin=100 ten0=20u ten1=30u tcap=1.49m
 .include inc/source.sp
 .include inc/clocks_chop.sp
 .include inc/en_toggle.sp
@@ -24,7 +27,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1)
-tran 0.2u 4.0m 0 0.5u
+tran 0.2u 2.0m 0 0.5u
 linearize v(outp) v(outn) v(phi1)
 wrdata capture.txt v(outp) v(outn) v(phi1)
 .endc

@@ -1,15 +1,20 @@
 * trimstep: the trim's settling time (design review, second round: a trim change is not settled for
-* seconds). Three channels, input shorted through the 10 kOhm sources, chopping from t = 0:
-*   s:   code 0 at the operating point; at tcode the code steps to +31 (full scale), then EN is
-*        toggled (low from ten0 to ten1): the trim procedure's step after a code change
-*   r31: code +31 at the operating point, the same EN toggle: the settled value of code +31
-*   r0:  code 0 at the operating point, the same EN toggle: the settled value of code 0
-* The restore path closes during the first chop periods after EN rises. The signed ripple of each
-* (lfp.trim.signed_ripple, which refuses an output still moving) over four whole chop periods
-* ending tend - tcode after the change; the figure is |r(s) - r(r31)| over the step
-* |r(r31) - r(r0)|, in % (lfp.post trimstep).
+* seconds). Three channels, input shorted through the 10 kOhm sources, chopping from t = 0, all
+* three with EN low from ten0 to ten1 (lfp_ctrl starts from its reset; its short restore window
+* ends at 1.25 ms):
+*   s:   code 0 at the operating point; at tcode (chopping runs) the code steps to +31 (full
+*        scale), as the trim procedure steps it: lfp_ctrl sees the change at the next PHI1 rise
+*        (1.0 ms) and closes the restore path in the PHI2 phases of the next twelve chop periods,
+*        until 4.0 ms; the procedure then captures, with no EN toggle
+*   r31: code +31 at the operating point: the settled value of code +31
+*   r0:  code 0 at the operating point: the settled value of code 0
+* The signed ripple of each (lfp.trim.signed_ripple, which refuses an output still moving) over the
+* two whole chop periods from tcap (just before the PHI1 rise at 4.0 ms) to tend, which is
+* tend - tcode = 3.7 ms after the change; the figure is |r(s) - r(r31)| over the step
+* |r(r31) - r(r0)|, in % (lfp.post trimstep, which also checks that the path was still closed
+* after the short window, so the long one followed the change).
 .include ../cir/lfp_channel.spice
-.param vid=0 fin=100 tcode=20u ten0=40u ten1=50u tcap=3.49m tend=4.5m
+.param vid=0 fin=100 tcode=0.8m ten0=20u ten1=30u tcap=3.99m tend=4.5m
 .include inc/clocks_chop.sp
 vdd vdd 0 {vdd}
 vcmi incm 0 0.9
@@ -25,7 +30,7 @@ rp1a phi1_s phi1_a 1k
 rp2a phi2_s phi2_a 1k
 rp1b phi1_s phi1_b 1k
 rp2b phi2_s phi2_b 1k
-* EN: the same toggle for the three channels (the procedure's step), 1 kOhm each
+* EN: the same toggle for the three channels (a defined logic state to start from), 1 kOhm each
 .include inc/en_toggle.sp
 ren_s en_s en_s1 1k
 ren_a en_s en_a 1k

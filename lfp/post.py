@@ -310,8 +310,11 @@ def trimstep(run: Run):
     if abs(step) < 1e-4:
         raise BenchError(f"trimstep: the settled code step moves the ripple by only "
                          f"{step * 1e6:.3g} uV: no trim")
-    if np.max(run.col(d, "(xs.xch.rst)")) < 0.5 * run.vdd:
-        raise BenchError("trimstep: the restore path never closed after the EN toggle")
+    # the long window: the path still closes after the short one (which ends 1.25 ms after EN)
+    late = (t > run.param("ten1") + 1.5e-3) & (t < run.param("tcap"))
+    if not np.any(late) or np.max(run.col(d, "(xs.xch.rst)")[late]) < 0.5 * run.vdd:
+        raise BenchError("trimstep: the restore path did not close after the short window: "
+                         "no long window followed the code change")
     return {"error_pct": 100.0 * abs(r["s"] - r["a"]) / abs(step),
             "stepped_mv": r["s"] * 1e3, "settled_mv": r["a"] * 1e3, "code0_mv": r["b"] * 1e3,
             "after_ms": (run.param("tend") - run.param("tcode")) * 1e3}

@@ -1,6 +1,7 @@
 """Production trim procedure of hesper-lfp.
 
-A tester holds the input shorted, sets a trim code, waits, and captures the differential
+A tester holds the input shorted, sets a trim code, waits (wait_time: 13 chop periods, 3.25 ms
+at 4 kHz), and captures the differential
 output with the chop reference (PHI1). The OTA's residual offset leaves the output chopper as
 a square wave at the chop frequency: its signed size, by synchronous demodulation over whole
 chop periods, is the signed ripple r(c), which the trim moves linearly with the code c:
@@ -24,6 +25,11 @@ from typing import Callable
 import numpy as np
 
 CODE_MIN, CODE_MAX = -31, 31
+
+# lfp_ctrl's restore window after a code change while chopping runs (RESTORE_LONG in
+# rtl/lfp_ctrl.sv): the path closes in the PHI2 phases of 12 chop periods, counted from the first
+# PHI1 rise after the change.
+RESTORE_LONG_PERIODS = 12
 
 
 class TrimError(RuntimeError):
@@ -191,10 +197,12 @@ def search(measure: Callable[[int], Capture], expected_slope: float,
     return Result(code=best, ripple=got[best], slope=slope, zero=zero, measured=dict(got))
 
 
-def wait_time(tau_p: float, factor: float = 8.0) -> float:
-    """Time a tester waits after a code change before capturing: a code step first appears
-    with the AC noise gain and decays with the pseudo-resistor's time constant tau_p; after
-    8 tau_p the transient is below 0.04% of its start."""
-    if not tau_p > 0:
-        raise TrimError("tau_p must be positive")
-    return factor * tau_p
+def wait_time(f_chop: float, periods: int = RESTORE_LONG_PERIODS) -> float:
+    """Time a tester waits after a code change before capturing: up to one chop period until
+    lfp_ctrl samples the new code on a PHI1 rise, then the restore window of `periods` chop
+    periods (the inputs' DC follows the code within it; bench trimstep bounds what is left)."""
+    if not (np.isfinite(f_chop) and f_chop > 0):
+        raise TrimError("the chop frequency must be a positive number")
+    if int(periods) != periods or periods < 1:
+        raise TrimError("the restore window must be a whole number of chop periods, at least 1")
+    return (periods + 1) / f_chop

@@ -7,10 +7,10 @@
 // static the flops are bistable, but with EN low they are held in reset, so the DC state
 // of the channel never depends on them.
 // Power-down (en/enb) and the trim enables (t/tb, sgn/sgnb) come straight from the pins.
-// Restore (rst/rstb): closes the channel's restore path (op -> gn, on -> gp, tens of Mohm and
-// more) during PHI2 for the first RESTORE_PERIODS chop periods after run rises (after EN rises,
-// which is also the trim procedure's step after a code change), and during PHI2 whenever DET
-// is high (the channel's detector: the OTA input pair cut off). Gated by PHI2 & run like ch2,
+// Restore (rst/rstb): closes the channel's restore path (op -> gn, on -> gp, about 40 Mohm)
+// during PHI2 for the first RESTORE_SHORT chop periods after run rises (after EN rises), for
+// RESTORE_LONG periods after a change of TRIM while running (the trim procedure's wait), and
+// during PHI2 whenever DET is high (the channel's detector: the OTA input pair cut off). Gated by PHI2 & run like ch2,
 // so it is open at every static operating point (PHI2 low) whatever the bistable flops hold.
 // SPICE note: SPICE node names are case-insensitive, so the generated subcircuit gives the
 // EN input a formal node name distinct from the en output (see rtl/netlist.py).
@@ -34,12 +34,17 @@ module lfp_ctrl (
     output logic       rstb
 );
 
-  // 12 chop periods (3 ms) of restore. The differential settles in R*Cfb (R about 40 Mohm, replica
-  // biased in lfp_restore: 4 us), but after a trim code change the inputs' common mode must follow
-  // the outputs' (the DAC's current moves it by about 1.2 mV a code) through R*(Cin + Cp), about
-  // 0.5 ms of closed time, and the path is closed only in PHI2: 12 periods are 1.5 ms closed, about
-  // 3 such time constants (notes/failures.md, trim settling; bench trimstep).
-  localparam int RESTORE_PERIODS = 12;
+  // Restore window lengths, in chop periods (PHI2 phases with the path closed).
+  // After EN rises or DET falls: 3 periods (750 us). The differential settles in R*Cfb (R about
+  // 40 Mohm, replica biased in lfp_restore: about 4 us); the inputs' common mode is near the
+  // outputs' already, so 3 periods (375 us closed) leave little.
+  // After a trim code change while chopping runs: 12 periods (3 ms). The DAC's current moves the
+  // outputs' common mode by about 1.2 mV a code, and the inputs' common mode follows only through
+  // R*(Cin + Cp), about 0.5 ms of closed time; 12 periods are 1.5 ms closed, about 3 such time
+  // constants (notes/failures.md, trim settling; bench trimstep). A tester sets the code and waits
+  // for this window; no EN toggle is needed.
+  localparam int RESTORE_SHORT = 3;
+  localparam int RESTORE_LONG  = 12;
 
   logic sync1;  // first synchroniser stage
   logic run;    // second stage: chopping enabled
@@ -54,18 +59,29 @@ module lfp_ctrl (
     end
   end
 
-  logic [3:0] cnt;    // chop periods of restore done since run rose or DET fell
-  logic       det_s;  // DET sampled on PHI1 (DET is an analog level, slow against PHI1)
+  logic [3:0] cnt;     // chop periods of restore done since the window (re)started
+  logic       det_s;   // DET sampled on PHI1 (DET is an analog level, slow against PHI1)
+  logic [5:0] trim_q;  // TRIM as sampled on the last PHI1 rise
+  logic       valid;   // trim_q holds a code sampled while running (cleared by EN low)
+  logic       long_w;  // the window in progress follows a code change
   logic       done;
-  assign done = (cnt == 4'(RESTORE_PERIODS));
+  assign done = (cnt == (long_w ? 4'(RESTORE_LONG) : 4'(RESTORE_SHORT)));
 
   always_ff @(posedge PHI1 or negedge EN) begin
     if (!EN) begin
-      det_s <= 1'b0;
-      cnt   <= '0;
+      det_s  <= 1'b0;
+      cnt    <= '0;
+      trim_q <= '0;
+      valid  <= 1'b0;
+      long_w <= 1'b0;
     end else begin
-      det_s <= DET;
-      if (det_s)
+      det_s  <= DET;
+      trim_q <= TRIM;
+      valid  <= run;
+      if (valid && (TRIM != trim_q)) begin
+        cnt    <= '0;
+        long_w <= 1'b1;
+      end else if (det_s)
         cnt <= '0;
       else if (run && !done)
         cnt <= cnt + 4'd1;

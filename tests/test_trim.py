@@ -106,8 +106,8 @@ def test_duty_is_checked():
 
 
 def test_unsettled_capture_fails():
-    # the tester must wait ~8 tau_p after a code change; a capture still decaying
-    # (a code step seen with the AC noise gain, decaying with tau_p) must be refused
+    # a capture taken before the restore window has settled the inputs (still decaying
+    # after a code step seen with the AC noise gain) must be refused
     t, v, cm, ref = synth.capture(0.2e-3, fs=FS, periods=8, decay=(5e-3, 1e-3))
     with pytest.raises(trim.TrimError, match="not settled"):
         trim.signed_ripple(trim.Capture(FS, v, cm, ref))
@@ -116,9 +116,15 @@ def test_unsettled_capture_fails():
 
 
 def test_wait_time_and_pins():
-    assert trim.wait_time(10e-3) == pytest.approx(80e-3)
-    with pytest.raises(trim.TrimError):
-        trim.wait_time(0.0)
+    # 4 kHz chopping: one period to the sampling PHI1 rise, then 12 of restore: 3.25 ms
+    assert trim.wait_time(4e3) == pytest.approx(3.25e-3)
+    assert trim.wait_time(2e3, periods=3) == pytest.approx(2e-3)
+    for bad in (0.0, -4e3, float("nan")):
+        with pytest.raises(trim.TrimError):
+            trim.wait_time(bad)
+    for bad in (0, 2.5):
+        with pytest.raises(trim.TrimError):
+            trim.wait_time(4e3, periods=bad)
     assert trim.pins(-13) == {"TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 1, "TRIM4": 0,
                               "TRIM5": 1}
     assert trim.pins(9)["TRIM5"] == 0
