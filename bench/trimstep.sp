@@ -58,6 +58,11 @@ cla_p outp_a 0 10p
 cla_n outn_a 0 10p
 clb_p outp_b 0 10p
 clb_n outn_b 0 10p
+* The operating point: without a hint ngspice's gmin and source stepping take minutes at ss 0 C
+* (three channels); near the common mode the CMFB sets (about 0.43*vdd) it converges directly.
+.nodeset v(xs.xch.gp)={0.43*vdd} v(xs.xch.gn)={0.43*vdd} v(xs.op)={0.43*vdd} v(xs.on)={0.43*vdd}
+.nodeset v(xa.xch.gp)={0.43*vdd} v(xa.xch.gn)={0.43*vdd} v(xa.op)={0.43*vdd} v(xa.on)={0.43*vdd}
+.nodeset v(xb.xch.gp)={0.43*vdd} v(xb.xch.gn)={0.43*vdd} v(xb.op)={0.43*vdd} v(xb.on)={0.43*vdd}
 .control
 set num_threads=1
 set wr_singlescale

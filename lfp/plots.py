@@ -35,7 +35,7 @@ def demo(folder, out, note=""):
     a1.grid(alpha=0.3)
     a1.set_title("hesper-lfp channel from power-up, 2 mV 300 Hz input" + (f"\n{note}" if note else ""),
                  fontsize=9)
-    z = (t > 0.75e-3) & (t < 1.25e-3)
+    z = (t > 2.0e-3) & (t < 2.5e-3)   # two chop periods after the restore window (ends 1.25 ms)
     a2.plot(t[z] * 1e3, vo[z] * 1e3, lw=0.8, label="outp - outn")
     a2.plot(t[z] * 1e3, vi[z] * 1e5, lw=1.0, label="input x 100")
     a2.set_xlabel("time (ms): two chop periods; the output settles after each chop edge")
