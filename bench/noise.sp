@@ -3,25 +3,103 @@
 * 8/(pi^2 k^2) plus the tail, referred by the chopped gain Gch = sum 8/(pi^2 k^2) Re H(k fc) of an
 * .ac of the same run, integrated over 299 Hz (lfp.post noise). Includes the 10 kOhm sources,
 * the input chopper's switches and the OTA. Default solver (KLU breaks .noise).
-.include ../cir/lfp_channel.spice
+* The channel's analog blocks as lfp_chan_open joins them (op/on one wire with opx/onx), with the
+* straight phase (ch1 high), enable, trim code 0 and the restore path open (rst low) as static
+* levels through 1 kOhm: at a static point lfp_ctrl only holds those levels, and its kit flops
+* (sky130_fd_sc_hd__dfrtp_1) keep ngspice's operating points from converging (below).
+* Then a short transient from the same operating point, with the same static levels, whose first
+* and last points lfp.post noise compares with the operating points of the .op, the .noise and the
+* .ac (the .noise and .ac are only as good as their points).
+.include ../cir/lfp_core.spice
+.include ../cir/lfp_bias.spice
+.include ../cir/lfp_chop.spice
+.include ../cir/lfp_pseudor.spice
+.include ../cir/lfp_restore.spice
 .param vid=0 fin=100 tchop=250u
-.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
+* the settling transient's length (below; lfp.post noise checks that the run reached it)
+.param tsettle=1m
+.csparam tsettle={tsettle}
 .include inc/source.sp
-.include inc/clocks_static.sp
-.include inc/pins.sp
 .include inc/loads.sp
 vdd vdd 0 {vdd}
-xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* static straight phase, enable, restore open, trim code 0 (t0..t4 and sgn low); each level
+* through 1 kOhm
+vhi hi 0 {vdd}
+rch1 hi ch1 1k
+rch2b hi ch2b 1k
+ren hi en 1k
+rsg hi sgnb 1k
+rch1b 0 ch1b 1k
+rch2 0 ch2 1k
+renb 0 enb 1k
+rrst 0 rst 1k
+rtr 0 t0 1k
+* the blocks and estimated loads of lfp_chan_open (cir/lfp_channel.spice), node for node
+xbias vdd 0 en enb vbp vbn vcm vclamp lfp_bias
+xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=5 wp=15 l=0.15
+xcin_n gn ci_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
+xcin_p gp ci_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
+xcfb_n gn fbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
+xcfb_p gp fbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
+xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=0.42 wp=1.26 l=0.15
+xprn op gn lfp_pseudor
+xprp on gp lfp_pseudor
+xrst vdd 0 gp gn op on vbp vbn vclamp rst det enb lfp_restore
+xcore vdd 0 gp gn op on op on outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
++ t0 t0 t0 t0 t0 t0 sgnb lfp_core
+cbp_n ci_n 0 200f
+cbp_p ci_p 0 200f
+cw_gn gn 0 10f
+cw_gp gp 0 10f
+cw_fbn fbn 0 5f
+cw_fbp fbp 0 5f
+cw_ch1 ch1 0 60f
+cw_ch1b ch1b 0 60f
+cw_ch2 ch2 0 60f
+cw_ch2b ch2b 0 60f
+cw_outp outp 0 20f
+cw_outn outn 0 20f
+* The operating points. On lfp_channel (with lfp_ctrl) the .noise's own operating point came from
+* ngspice's transient fallback in four of the six corner runs (tt 70 C, ss 0 C, ff 0 and 70 C), and
+* at ss 0 C the .op's too; the fallback stopped with gp, gn near 1.27 V, 0.34 V above op, on, and
+* .noise around that point gave 1.33 uVrms, not the running channel's figure. Nodesets did not
+* cure it while the logic was in: a noise analysis gives every BSIM4 device with tnoimod = 1
+* internal drain and source nodes, and the kit's special_nfet_01v8 (in dfrtp_1) passes
+* nrs = nrd = 0, so its series conductance is reset to 1e3 S beside latch nodes held only by off
+* devices (about 1e-12 S): gmin and source stepping then fail (one dfrtp_1 cell alone shows it),
+* and plain Newton from the nodesets did not converge with the logic in. Here, nodesets at the common mode the CMFB sets (about
+* 0.43*vdd) on the OTA's inputs and outputs let plain Newton converge directly for every operating
+* point (op, noise, ac, tran) at every corner. keepopinfo keeps the .noise's and the .ac's own
+* operating points as plots, written beside the .op's for lfp.post noise.
+.nodeset v(gp)={0.43*vdd} v(gn)={0.43*vdd} v(op)={0.43*vdd} v(on)={0.43*vdd}
+.option keepopinfo
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
+wrdata op.txt v(ch1) v(ch2) v(en) v(rst) v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
 noise v(outp,outn) vsp dec 40 100 200k
-setplot noise1
+* the plots before the integrated noise: the spectral densities, then the .noise's operating point
+setplot previous
 wrdata noise.txt onoise_spectrum
+setplot previous
+wrdata noise_op.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
 ac dec 40 100 200k
 wrdata ac.txt v(outp) v(outn)
+setplot previous
+wrdata ac_op.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
+* The settling transient, from the operating point (no uic: tran solves the same .op the same way),
+* with the same static levels and inputs; tsettle = 1 ms is over 100 times the settling of the
+* loop (crossover 150..250 kHz), of the CMFB loop and of the bias, all microseconds. The fast nodes
+* (op, on, x1p, x1n) must start and end where each operating point put them (lfp.post noise, within
+* 5 mV). gp and gn cannot settle here: the pseudo-resistors (1e11 ohm at ff 70 C to 1e15 ohm at
+* ss 0 C near 0 V) charge Cin + Cfb + Cp (about 13 pF) with time constants of seconds to hours, so
+* in 1 ms they barely move whatever their state. lfp.post noise holds them instead to their DC
+* condition: their only DC paths are the pseudo-resistor and the open restore switch to the
+* opposite output, so at a DC solution gp = on and gn = op (also within 5 mV). The
+* pseudo-resistors' and the restore switches' middle nodes (m, sp, sn) are as slow and not compared.
+tran 5u $&tsettle
+wrdata tran.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
 .endc
 .end

@@ -205,16 +205,86 @@ def _loops(run: Run):
     return out
 
 
+NOISE_OP_MAX = 5e-3       # V: the noise bench's operating points against its settling transient
+# the OTA's inputs, outputs and stage-1 outputs, as the ends of their column names in the files
+# (v(xdut.xch.gp), v(xdut.op), v(xdut.xch.xcore.x1p), ...)
+NOISE_OP_NODES = ("gp", "gn", "op", "on", "x1p", "x1n")
+# the operating points of the noise bench: the .op's, the .noise's own and the .ac's
+NOISE_OP_FILES = ("op.txt", "noise_op.txt", "ac_op.txt")
+
+
+def _node(d, node, name):
+    hits = [k for k in d if k.lower().endswith(f".{node})") or k.lower() == f"v({node})"]
+    if len(hits) != 1:
+        raise BenchError(f"noise: {name} has no single column for v({node}): found {hits}")
+    v = np.asarray(d[hits[0]], dtype=float)
+    if not np.all(np.isfinite(v)):
+        raise BenchError(f"noise: {name} holds a value of v({node}) that is not finite")
+    return v
+
+
+def noise_op(run: Run, limit=NOISE_OP_MAX, files=NOISE_OP_FILES):
+    """The noise bench's operating points are the running channel's (bench/noise.sp): in each
+    file of files (one row: the .op's, the .noise's and the .ac's point), the OTA's inputs,
+    outputs and stage-1 outputs lie within limit of the settling transient's first and last
+    points (tran.txt, a transient of tsettle from the .op with the same static clocks), and the
+    OTA inputs, which no transient of that length settles (pseudo-resistor time constants of
+    seconds and more), meet their DC condition: gp = on and gn = op, their only DC paths being the
+    pseudo-resistors and the open restore switches to the opposite output.
+    Returns the largest deviations in mV: op_tran_mv (against the transient) and op_dc_mv (DC
+    condition)."""
+    try:
+        tr = run.data("tran.txt")
+        ops = {name: run.data(name) for name in files}
+    except m.MeasureError as exc:
+        raise BenchError(f"noise: {exc}") from exc
+    if "time" not in tr or tr["time"].size < 2:
+        raise BenchError("noise: tran.txt holds no transient (a time column with two points)")
+    t = np.asarray(tr["time"], dtype=float)
+    tsettle = run.param("tsettle")
+    if not np.all(np.isfinite(t)) or abs(t[0]) > 1e-12 or t[-1] < tsettle * (1 - 1e-6):
+        raise BenchError(f"noise: the settling transient runs from {t[0]:.3g} s to {t[-1]:.3g} s, "
+                         f"not from 0 to tsettle = {tsettle:g} s")
+    ends = {node: _node(tr, node, "tran.txt")[[0, -1]] for node in NOISE_OP_NODES}
+    worst_tran = worst_dc = 0.0
+    for name, op in ops.items():
+        at_op = {}
+        for node in NOISE_OP_NODES:
+            v0 = _node(op, node, name)
+            if v0.size != 1:
+                raise BenchError(f"noise: {name} holds {v0.size} rows, not one operating point")
+            at_op[node] = float(v0[0])
+            for where, x in zip(("start", "end"), ends[node]):
+                dev = float(x) - at_op[node]
+                if abs(dev) > limit:
+                    raise BenchError(f"noise: v({node}) is {at_op[node]:.4f} V in {name} and "
+                                     f"{float(x):.4f} V at the {where} of the settling transient "
+                                     f"({dev * 1e3:+.1f} mV, at most {limit * 1e3:g} mV): the "
+                                     f"operating point is not the running channel's")
+                worst_tran = max(worst_tran, abs(dev))
+        for a, b in (("gp", "on"), ("gn", "op")):
+            dev = at_op[a] - at_op[b]
+            if abs(dev) > limit:
+                raise BenchError(f"noise: v({a}) - v({b}) = {dev * 1e3:+.1f} mV in {name} (at "
+                                 f"most {limit * 1e3:g} mV): the OTA inputs are not at their DC "
+                                 f"solution")
+            worst_dc = max(worst_dc, abs(dev))
+    return {"op_tran_mv": worst_tran * 1e3, "op_dc_mv": worst_dc * 1e3}
+
+
 def noise(run: Run):
     run.check_op(1, 0, 1)
+    settled = noise_op(run)
     n = run.data("noise.txt")
     a = run.data("ac.txt")
     fn = n["frequency"]
     s = run.col(n, "onoise_spectrum")
     h = _diff(a, run)
     r = m.fold_noise(fn, np.real(s), a["frequency"], h, fc=1.0 / run.param("tchop"))
-    return {"irn_uvrms": r["irn"] * 1e6, "density_nv": r["density"] * 1e9,
-            "gch_db": 20 * math.log10(abs(r["gch"])), "estimate": 1}
+    out = {"irn_uvrms": r["irn"] * 1e6, "density_nv": r["density"] * 1e9,
+           "gch_db": 20 * math.log10(abs(r["gch"])), "estimate": 1}
+    out.update(settled)
+    return out
 
 
 def psrr(run: Run, tones=("fs1", "fs2")):

@@ -158,3 +158,26 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
    resistance does not follow the replica current there); w=1.68 regular devices keep it above
    50 mV. Loop with the path closed (bench loop_rst, extracted core, 2026-12-25): 83.6 / 94.8 /
    81.2 deg at tt / ss / ff.
+
+## Operating point of the noise bench (bench noise)
+
+- **The .noise ran around ngspice's transient fallback.** On lfp_channel, the .noise's own operating
+  point came from the fallback at tt 70 C, ss 0 C and ff 0 and 70 C (the .op's too at ss 0 C), which
+  stops after 10 us of a transient from zero: at ss 0 C gp, gn sat near 1.27 V, 0.34 V above op, on,
+  and the row read 1.33 uVrms there (0.84 uVrms at the DC solution). The check then read only the
+  .op's logic levels, not the point that the .noise used.
+- **Nodesets alone (gp, gn, op, on at 0.43*vdd) did not cure it.** The .op then converged, but a
+  noise analysis gives every BSIM4 device with tnoimod = 1 internal drain and source nodes, and the
+  kit's special_nfet_01v8 (four in each sky130_fd_sc_hd__dfrtp_1 flop) passes nrs = nrd = 0, so its
+  series conductance is reset to 1e3 S next to latch nodes held only by off devices: gmin stepping
+  stalls near 1.35e-12 S and source stepping at 0.5% of the supply (lfp_ctrl alone at tt 70 C; one
+  dfrtp_1 cell with a .noise fails the same way). Each analysis also solves its own point: plain Newton for the tran after the .noise
+  stopped on gp, gn at 0.14 V, 0.59 V under op, on, a state that is no DC solution.
+- **noopiter plus vntol = 1 mV for the .noise alone** put every point on gmin stepping with the first
+  lfp_ctrl (5 flops), but with the next one (15 flops) the .op at ss 0 C fell back again, to
+  gp = 0.98 V against on = 0.88 V. Fix: the bench drives the analog blocks with static levels through
+  1 kOhm, as loop_rst does (the logic only holds those levels at a static point); plain Newton from
+  the nodesets then converges for the .op, .noise, .ac and tran at every corner, and lfp.post noise
+  compares the .op's, the .noise's and the .ac's points (kept by keepopinfo) with a 1 ms transient's
+  first and last points and holds gp = on, gn = op within 5 mV. Where the logic version converged
+  (tt 0 C, ss 70 C) the two give 0.782 against 0.785 and 0.848 against 0.848 uVrms.
