@@ -1,9 +1,11 @@
 * settle: input 0 V at the operating point; a 2 mV differential step in the middle of a phase
-* once chopping runs (zero mean at Cin); from 1 ms after the step, for each of the last 8 chop
+* once chopping runs (zero mean at Cin) and after lfp_ctrl's restore window (until 1.25 ms: a step
+* during it is sampled by the restore path and reads as ripple at the chop frequency afterwards,
+* notes/failures.md); from 1 ms after the step, for each of the last 8 chop
 * edges, the time until the output stays within 1% of the mean level of its two neighbouring
 * half periods (lfp.post settle, which fails if those levels differ by more than 2%).
 .include ../cir/lfp_channel.spice
-.param vstep=2m tstep=562.5u
+.param vstep=2m tstep=1562.5u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 vcmi incm 0 0.9
 vsp sp incm pwl(0 0 {tstep} 0 {tstep+1u} {vstep/2})
@@ -27,7 +29,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1) v(phi2)
-tran 0.1u 3.3m 0 0.2u
+tran 0.1u 4.3m 0 0.2u
 wrdata tran.txt v(outp) v(outn) v(phi1) v(phi2)
 .endc
 .end

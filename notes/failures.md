@@ -131,6 +131,20 @@ in ngspice at the corner named.
   lfp.post loop_rst fails when gn - op or gp - on exceeds 5 mV at the .op (the closed path must
   join them at DC).
 
+## Settling bench against the restore window (bench settle)
+
+- **The settling bench's step came before the restore window.** With the restore path (closed in
+  PHI2 of the first three chop periods after run rises, 0.625-1.25 ms), the step at 0.5625 ms was
+  reset away in the crossed phase: afterwards the output read 0.3 mV in PHI2 and 394 mV in PHI1
+  (2 x 197 mV) instead of 197 mV in both (a scratch run of the deck at tt, 2026-12-25, with rst,
+  gp, gn, op, on saved), and the post refused every edge (its half periods differed by far more
+  than 2 %). Cause: any reset of the inputs' differential DC samples the input that is present:
+  in the crossed phase the restore zeroes Cfb's charge with the input's crossed polarity, so
+  the straight phase then shows twice the input and the crossed one none, until tau_p. Fix: the
+  step at 1.5625 ms, after the window. The same holds for the product: the input must be quiet
+  during the restore window (after EN, after a code change), or what it held shows as ripple at
+  the chop frequency that decays with tau_p (README, open items).
+
 ## Attempts on the trim's settling time (bench trimstep; design review, second round, S2)
 
 The bench: three channels at tt, input shorted; s steps its code 0 -> +31 at 20 us, then the
