@@ -8,7 +8,7 @@
 #   make tables     gm/ID tables swept in ngspice (build/tables/), and the OTA's first-cut sizes
 #   make plots      the datasheet's plots (doc/*.png) from the last signoff runs
 #   make crossings  the shortest benches at the corners' crossings (outside CI; notes/crossings.md)
-#   make mismatch   the trim and ripple over 30 mismatch samples at tt, seed 2026 (outside CI;
+#   make mismatch   the trim and ripple over 30 mismatch samples at tt, seed 2026, schematic core (outside CI;
 #                   build/mismatch/mismatch.md, notes/mismatch.md)
 #   make restore-off the restore path's off-state leakage at ff 70 C (outside CI; notes/restore.md)
 #   make clean
@@ -70,12 +70,15 @@ crossings: all
 	  grep -E '^(row|$$b )' build/crossings/$$b.$$c.log || true; done; done
 
 # CI draws its samples with the default seed; this is another draw. A sample whose trim fails makes
-# signoff sim exit non-zero; the table lists it as a miss with the reason from its log.
+# signoff sim exit non-zero; the table lists it as a miss with the reason from its log. On the
+# schematic core (--schematic): the devices and their mismatch are the same as extracted, without
+# the wiring's capacitance, and a sample takes about 4 minutes instead of about 15.
 MISMATCH_SAMPLES := 30
 MISMATCH_SEED := 2026
+MISMATCH_JOBS ?= 3
 mismatch: all
-	signoff sim signoff/lfp.toml ripple --corner tt --samples $(MISMATCH_SAMPLES) \
-	  --seed $(MISMATCH_SEED) -j 2 --out build/mismatch || echo "== signoff sim exited non-zero; the table lists each sample"
+	signoff sim signoff/lfp.toml ripple --corner tt --samples $(MISMATCH_SAMPLES) --schematic \
+	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch || echo "== signoff sim exited non-zero; the table lists each sample"
 	$(PYTHON) -m lfp.mismatch build/mismatch build/mismatch/mismatch.md
 
 restore-off: all
