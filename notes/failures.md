@@ -195,3 +195,44 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   compares the .op's, the .noise's and the .ac's points (kept by keepopinfo) with a 1 ms transient's
   first and last points and holds gp = on, gn = op within 5 mV. Where the logic version converged
   (tt 0 C, ss 70 C) the two give 0.782 against 0.785 and 0.848 against 0.848 uVrms.
+
+## Offset moved by the start of chopping at 0 C (design review, second round, S4)
+
+- **Seen.** At tt 0 C some mismatch samples trimmed at 27 C read tens of mV of ripple at 0 C while
+  the static .op put the OTA's output offset near 0.2 mV, as if the start of chopping had moved the
+  OTA's input offset by about 0.14 mV, shown x110 by the capacitive loop until Rp moves the charge.
+- **Runs** (2026-12-25, tt 0 C, code 0; scratch copies of bench ripple_run as lfp.deck builds it,
+  the restore path held open by its control input tied off, op - on averaged over the last 30 us of
+  each half chop period). Schematic core, seeds 20260001-30, at commit 20e40a5: the start of
+  chopping moves op - on by at most 23 uV (the slow drift that runs before the first edge too; under
+  0.01 uV at the OTA's input), the EN toggle by at most 34 uV. What moves is the first 5 us of the
+  transient, before any edge: in 28 samples by 0.52 mV or less, in two by much more: seed 20260006
+  from -1.36 to +4.41 mV and seed 20260020 from -1.84 to +10.27 mV, with gp - gn moving -52 and
+  -109 uV. Extracted core, seeds 20260001-05: 0.03-0.41 mV, the same pattern. At commit ccc90d4
+  (replica-biased restore, larger lfp_ctrl; the kit cells of lfp_ctrl come first in the netlist, so
+  every seed is another draw) again two of 30: seeds 20260014 and 20260020, +3.56 and -3.36 mV.
+- **Each named mechanism ruled out** (seed 20260006): in those 5 us only the tail (-98 uV), x1p - x1n
+  (-33 uV) and gp - gn move; the clamps carry 31 and 32 nA and change by 0.1 nA; the trim DAC's
+  nodes, vcmfb (0.7 uV) and the bias stay put. At the first chop edge gp/gn's common mode moves
+  0.2 mV and gp - gn 28 uV for under 0.4 us, and nothing stays (extracted seed 20260003).
+- **Cause: the .op's tolerance, not the circuit.** At the .op the pair's and clamps' currents exceed
+  the tail source by 34 nA: ngspice stops Newton once each update is under reltol*|V| + vntol, and
+  with signoff's reltol = 1e-4 that is 80-130 uV on the OTA's nodes; in two of 30 samples the .op
+  stops about that far from the DC solution. The OTA's inputs hold only charge (Cin, Cfb; Rp about
+  1e15 ohm at 0 C), so the transient keeps the .op's charge on gp/gn, the OTA settles to its true
+  point within microseconds, and the output shows the .op's input error times (Cin + Cfb + Cp)/Cfb,
+  about 110, for tau_p. At 27 C another error lands, which the trim at 27 C cancels: the difference
+  read as a shift at 0 C.
+- **Confirmed.** The same decks with reltol = 1e-7, vntol = 1e-9, abstol = 1e-15 (20e40a5): seed
+  20260020 reads op - on = -1.7135 mV at the .op and at 15 us (gp - gn 1.7136 mV, against 1.8235 mV
+  at the default .op), seed 20260006 -1.3160 mV at both. At ccc90d4 those tolerances put the .op on
+  the transient fallback; reltol = 1e-5, vntol = 1e-7, abstol = 1e-13 converge, and seeds 20260014
+  and 20260020 then move 6 and 5 uV in the first 20 us.
+- **Fix: no circuit change.** What a tester sees does not depend on the .op: lfp_ctrl's restore
+  window after EN sets gp/gn from the running circuit. Bench ripple_run as committed (ccc90d4,
+  schematic, seed 20260014, tt 0 C, code 0): before run rises op - on sits at +2.32 mV (the .op's
+  error, held), in the window's PHI2 phases at -1.218 mV, after the release at -1.247 mV; the
+  capture reads a signed ripple of +1.2287 mV, and +1.2284 mV with reltol = 1e-7 for the whole run.
+  With the path held open the capture reads -2.2816 mV. A static .op offset is compared with a
+  transient only from an .op converged that tightly, or from a settled transient, and a bench
+  measures only after a restore window.
