@@ -172,6 +172,20 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
    resistance does not follow the replica current there); w=1.68 regular devices keep it above
    50 mV. Loop with the path closed (bench loop_rst, extracted core, 2026-12-25): 83.6 / 94.8 /
    81.2 deg at tt / ss / ff.
+   lfp_ctrl then got two window lengths (3 chop periods after EN, 12 after a code change while
+   running), so that the ripple bench's decks, which start at their own code, keep 2 ms. trimstep
+   on the extracted core (`signoff sim signoff/lfp.toml trimstep --corner C -j 1`, 2026-12-25):
+   tt 0.92 % (stepped 3.283 mV, settled 3.253 mV), ff 1.40 % (3.503 against 3.552 mV): met.
+   ss 0 C: no figure. The reference channel (code +31 from its operating point) starts from a
+   point that ngspice reached only by its transient fallback (gmin and source stepping fail with
+   the logic's sixteen flops bistable at DC; with abstol 1e-15 too): op - on = -338 mV and its
+   inputs' common mode 0.11 V above the outputs', since the pseudo-resistors' currents (about
+   1e15 ohm at ss 0 C) lie under abstol and do not steer the solution. Its short window cannot
+   settle that, so its ripple drifts by 0.03 mV a chop period through the capture and lfp.trim
+   refuses it. With EN low at the operating point the same deck converges directly (28 s, all
+   flops in reset), but gp and gn then start at 0 V, which the restore path lifts only at about
+   1 nA (a weak-inversion switch with its drain side low is current-limited): a third attempt
+   needs a defined start for gp and gn in power-down. Row trim_settle stays pending at ss.
 
 ## Operating point of the noise bench (bench noise)
 
