@@ -224,7 +224,8 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   from -1.36 to +4.41 mV and seed 20260020 from -1.84 to +10.27 mV, with gp - gn moving -52 and
   -109 uV. Extracted core, seeds 20260001-05: 0.03-0.41 mV, the same pattern. At commit ccc90d4
   (replica-biased restore, larger lfp_ctrl; lfp_ctrl's kit cells and the restore path stand ahead
-  of the core in the netlist and draw first, so every seed is another draw) again two of 30: seeds 20260014 and 20260020, +3.56 and -3.36 mV.
+  of the core in the netlist and draw first, so every seed is another draw) again two of 30:
+  seeds 20260014 and 20260020, +3.56 and -3.36 mV.
 - **Each named mechanism ruled out** (seed 20260006): in those 5 us only the tail (-98 uV), x1p - x1n
   (-33 uV) and gp - gn move; the clamps carry 31 and 32 nA and change by 0.1 nA; the trim DAC's
   nodes, vcmfb (0.7 uV) and the bias stay put. At the first chop edge gp/gn's common mode moves
