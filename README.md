@@ -5,10 +5,12 @@ as a SKY130 hard macro: one capacitively coupled chopper amplifier channel with 
 10 pF next stage, 1.5 uVrms of in-band input-referred noise, chopping at 4 kHz, a 6-bit production
 offset trim and its Python trim procedure. Supply 1.71-1.89 V, 0-70 C.
 
-This is a first cut: every analog block is on transistors (schematic, with junction areas and
-estimated wire loads), the logic is synthesised to kit standard cells and simulated at transistor
-level, and every transistor row of the specification has its bench. The layout, the Python model, the
-logic's own benches and flow, and the datasheet are not built yet (see [Open items](#open-items)).
+Every analog block is on transistors; the core (OTA, CMFB, trim DAC, output chopper) is drawn
+(layout/, gdstk), checked by DRC and LVS and extracted back into the channel, so every row of the
+channel runs on the extracted core; the blocks around it (input capacitors, choppers,
+pseudo-resistors, restore path, bias) are schematic with junction areas. The logic is synthesised to
+kit standard cells and simulated at transistor level. The Python model, the logic's own benches and
+OpenROAD flow, and the datasheet are not built yet (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -16,6 +18,7 @@ logic's own benches and flow, and the datasheet are not built yet (see [Open ite
             10k (bench)                  Cfb 100f
  INP  ──/\/\──┐              ┌──────────────────[CHfb]◄─────────────────────────┐
  INN  ──/\/\──┤              │   ┌──── pseudo-R (x2) ◄──┐                       │
+                             │   ├──── restore (x2) ◄───┤ (rst: lfp_ctrl)      │
             [CHin]──Cin 10p──┴───┴─► gp/gn ──[ OTA ]── op/on ═ opx/onx ──[CHout]──┴─► OUTP/OUTN (10 pF each)
                                               Cc+Rz inside │   ▲ CMFB (DDA) senses opx/onx
                                               trim DAC on the stage-1 load nodes
@@ -31,9 +34,10 @@ logic's own benches and flow, and the datasheet are not built yet (see [Open ite
 | lfp_bias | cir/lfp_bias.spice | beta multiplier on res_high_po (current as 1/R^2, gm tracks Rz), start-up, VCM and clamp taps |
 | lfp_chop | cir/lfp_chop.spice | transmission-gate chopper, three sizes (input, feedback, output) |
 | lfp_pseudor | cir/lfp_pseudor.spice | two MOS-bipolar high-Vt PMOS in series, wells on their own sources |
-| lfp_core | cir/lfp_core.spice | the core to be drawn: OTA, CMFB, trim, output chopper; op/on and opx/onx kept apart |
+| lfp_restore | cir/lfp_restore.spice | the restore path beside the pseudo-resistors (op -> gn, on -> gp, about 40 Mohm, its gate biased by a replica) and the detector of a cut-off input pair |
+| lfp_core | cir/lfp_core.spice, layout/ | the drawn core: OTA, CMFB, trim, output chopper; op/on and opx/onx kept apart |
 | lfp_channel | cir/lfp_channel.spice | the top: core, CHin, CHfb, Cin, Cfb (cap_mim_m3_1), pseudo-resistors, bias, logic |
-| lfp_ctrl | rtl/lfp_ctrl.sv | EN synchronised on PHI1; idle and reset are the straight chopper phase; trim and enable straight from the pins |
+| lfp_ctrl | rtl/lfp_ctrl.sv | EN synchronised on PHI1; idle and reset are the straight chopper phase; trim and enable straight from the pins; the restore window (3 chop periods after EN, 12 after a trim code change, and while the detector is high), gated by PHI2 |
 
 The channel is non-inverting: OUTP - OUTN = +100 (INP - INN) at baseband.
 
@@ -72,6 +76,27 @@ within 10% from the first chop period after EN at every corner. Wall times are i
 The plot (`make demo`) is the channel bench at tt on the schematic: from power-up, the output
 averaged over each chop period against the input x 100, and two chop periods close up.
 
+## The drawn core
+
+![lfp_core layout](doc/lfp_core_layout.png)
+
+layout/lfp_core.py (gdstk, `make layout`) draws lfp_core as one column on the core's vertical axis,
+90.71 x 295.435 um = 26,799 um^2 (0.0268 mm^2), as signoff prints it; from the bottom:
+
+- the trim DAC: the 31 unit cells in one array, each bit's cells spread across it, mirrored so that
+  its sign switches face the OTA;
+- the OTA's devices: the input pair common-centroid with dummies at the ends and a guard ring, the
+  stage-1 loads and the stage-2 devices interdigitated and symmetric about the axis;
+- the Miller network (Cc as cap_mim_m3_1, Rz as res_high_po), its two sides mirrored;
+- the CMFB pairs, interdigitated about the axis;
+- the output chopper on top, its halves mirrored, its outputs at the core's edges.
+
+Routing is met3 across and met4 up; vdd and vss are met4 straps at both edges; every port is a
+labelled pin on metal in the top cell. signoff/lfp_core.toml runs the kit's KLayout DRC, Magic's
+full rules, LVS against cir/lfp_core.spice, capacitance extraction, and the locked row core_pm (bench
+core_loop: the extracted core alone, Tian's probe, at 0 and 70 C). The PNG is `make layout-png`
+(layout/render.py, from the GDS).
+
 ## Sign-off
 
 The project needs the tool **signoff** (installed on this kind of machine; `signoff help`). It judges
@@ -83,15 +108,20 @@ with its reason; the present state is OPEN.
 ## Build and test
 
 ```
-make            # the logic: Yosys synthesis to sky130_fd_sc_hd, then its transistor netlist
+make            # the logic (Yosys synthesis to sky130_fd_sc_hd, its transistor netlist) and the core's GDS
 make test       # the test command: build, pytest, then signoff run on each configuration in signoff/
 make demo       # the channel at tt, and build/demo/channel_tt.png
 make sim BENCH=noise CORNER=tt   # one bench at one corner while designing
+make layout-png # doc/lfp_core_layout.png from the GDS
 make tables     # gm/ID tables swept in ngspice, and the OTA's first-cut sizes
+make crossings  # outside CI: the shortest benches at the corners' crossings (notes/crossings.md)
+make mismatch   # outside CI: the trim over 30 mismatch samples at tt (notes/mismatch.md)
+make restore-off  # outside CI: the restore path's off-state leakage at ff 70 C (notes/restore.md)
 ```
 
 CI runs `.ci/run`, which installs the pinned Python packages (requirements.txt) and any missing Debian
-packages, checks that ngspice, Yosys, signoff and the kit are there, and runs `make test`.
+packages, checks that ngspice, Yosys, Magic, Netgen, KLayout, signoff and the kit are there, and runs
+`make test`, which builds the GDS from source.
 
 Layout of the repository: cir/ (one hand-written SPICE block a file), rtl/ (logic and its synthesis),
 bench/ (plain ngspice decks; bench/ripple.py is the command bench that runs the trim procedure),
@@ -116,13 +146,42 @@ Each finding of the design review's first round and the test or run that covers 
 | R9 | power-up re-biases only through the pseudo-resistors | bench/channel.sp from all nodes at 0 V at every corner (rows function_tt, function), with the time from EN to a working channel |
 | R10 | CI time | psrr as one run per seed with both supply tones and a gain tone; trim search linear in the signed residue; the fault aimed at the loop bench; notes/runtime.md |
 
-The second round's cases (latch with inputs high, trim settling time) are in doc/design_review.rst.
+The second review (the first cut on the schematic) and the review of the plan for drawing the core,
+and what answers each finding (doc/design_review.rst holds the second round's first two cases as
+they were found):
+
+| id | finding | covered by |
+|---|---|---|
+| S1 | every `m=N` device drew one mismatch with the sigma of a single copy | `m=N mult=N` on every multi-copy device, each trim bit's cells as separate instances (cir/); `make mismatch` (30 samples at tt, seed 2026, outside CI): notes/mismatch.md, tests/test_mismatch.py |
+| S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner; lfp.trim.wait_time; notes/failures.md (trim settling attempts) |
+| S3 | a late electrode common mode left the channel without gain | the restore path and its detector (cir/lfp_restore.spice, DET in rtl/lfp_ctrl.sv); row latch_recovery (bench recover) at every corner; off-state leakage at ff 70 C (`make restore-off`, notes/restore.md) |
+| S4 | the start of chopping moved the OTA's offset at 0 C | found to be the operating point's tolerance frozen on the OTA's floating inputs (reltol x \|V\| on nodes held only by charge), not a circuit mechanism: scratch runs of 30 samples at tt 0 C with tight tolerances, notes/failures.md; what a tester sees is set by lfp_ctrl's restore window after EN, after which bench ripple captures (bench/ripple_run.sp) |
+| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md |
+| S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
+| P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
+| P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |
+| P4 | command benches would keep simulating the schematic core | bench/ripple.py lists lfp_core in `cell`; lfp.deck fails when the netlist lacks a needed cell (tests/test_deck.py::test_build_fails_when_the_netlist_lacks_a_needed_cell); tests/test_config.py |
+
 
 ## Open items
 
-signoff/pending lists every row, part and fault not met or not built, with its reason. In short: the
-latch-recovery row fails (the inputs return only through the pseudo-resistors); the pseudo-resistors
-have no upper bound on Rp yet; the model, the logic's Icarus benches and OpenROAD flow, the layout of
-the core, three of the four planted faults and the datasheet are not built. signoff also notes that
-the noise bench's explicit operating point converges only through ngspice's transient fallback at
-each corner; the bench's check of ch1, ch2 and en at that point passes.
+signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
+
+- **trim_settle at ss**: the row is met at tt and ff on the extracted core, but at ss 0 C the bench
+  gives no figure: its reference channel starts from an operating point that ngspice reaches only
+  by its transient fallback (the pseudo-resistors' currents lie under its tolerances, and the
+  logic's flops are bistable at DC), so that channel's ripple drifts through the capture
+  (notes/failures.md, trim settling attempts). The same fallback is noted by signoff on other
+  benches that hold the logic at ss.
+- **The restore window samples the input**: whatever the input holds during the window (after EN,
+  after a trim code change, while the detector is high) stays as ripple at the chop frequency and
+  decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
+  should enable the channel and change the code with the input quiet.
+- **Power-up with the OTA inputs low**: the restore path lifts gp/gn from far below the outputs at
+  only about 1 nA (its weak-inversion switch is current-limited that way round); at power-up the
+  electrodes' common mode lifts them through Cin instead (bench channel from 0 V).
+- **Crossings**: notes/crossings.md, when its run is complete; the startup at (ss, 1.71 V, 0 C,
+  res and cap low) is listed there.
+- **Mismatch table**: `make mismatch` ran 3 of its 30 samples (notes/mismatch.md).
+- Not built: the model, the logic's Icarus benches and OpenROAD flow, three planted faults (model,
+  logic, trim) and the datasheet (the next work order).
