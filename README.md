@@ -43,33 +43,45 @@ The channel is non-inverting: OUTP - OUTN = +100 (INP - INN) at baseband.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/lfp.toml`, on 2026-12-24, on the
-**schematic** (no extracted layout yet), at the corners of the specification: tt (1.80 V, 27 C),
-ss (1.71 V, 0 C, res/cap high), ff (1.89 V, 70 C, res/cap low); rows marked "0/70 C" also run at 0 and
-70 C at each corner; mismatch rows run 8 fixed seeds at each corner. The noise figure is an estimate
-from .noise (ngspice has no periodic noise analysis), as the specification defines it.
+Corners of the specification: tt (1.80 V, 27 C), ss (1.71 V, 0 C, res/cap high), ff (1.89 V, 70 C,
+res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismatch rows run 8 fixed
+seeds at each corner. Each figure names its source and run:
 
-| row | limit | tt | worst over corners | status |
-|---|---|---|---|---|
-| gain at 100 Hz | 39-41 dB | 39.85 dB | 39.83 dB (ff) | met, schematic |
-| settling to 1% after a chop edge (0/70 C) | <= 40 us | 5.0 us | 6.8 us (ss, 0 C) | met, schematic |
-| DM phase margin (0/70 C) | >= 55 deg | 96.1 deg | 96.1 deg (tt, 70 C) | met, schematic |
-| CM phase margin (0/70 C) | >= 45 deg | 71.1 deg | 67.8 deg (ff, 0 C) | met, schematic |
-| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.92 uVrms | 0.92 uVrms (tt, 70 C) | met, schematic |
-| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 7.4 mVpp | 22.7 mVpp (ff, seed 1) | met, schematic |
-| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 125.8 dB | 117.3 dB (ss, seed 7) | met, schematic |
-| supply current (tt only) | <= 140 uA | 78.6 uA | - | met, schematic |
-| function_tt: channel from power-up, 2 mV 300 Hz | 39-41 dB | 39.78 dB | - | met, schematic |
-| function: the same at every corner | 39-41 dB | 39.78 dB | 39.65 dB (ss) | met, schematic |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 us | 12.5 us (tt) | met, schematic |
-| stretch: supply rejection at 1 MHz | >= 40 dB | 187 dB | 179 dB (ff) | met, schematic, nominal devices only (no mismatch run, so both outputs see the supply alike) |
-| stretch: residual offset after trim, model | <= 10 uV | - | - | not built (model) |
-| model agreement, logic bench and reset, flow slack and violations | see lock | - | - | not built yet |
-| latch_recovery (project row, design review case 1) | 39-41 dB | -53.0 dB | -54.4 dB (ss) | missed, schematic: still open |
+- **CI-25**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 04:02, that is
+  `signoff run signoff/lfp.toml` on the **extracted core** with the schematic blocks around it; the
+  rows it had finished when this was written (the run was still going at the session's end);
+- **sim-25**: `signoff sim signoff/lfp.toml BENCH --corner C -j 1` on 2026-12-25, extracted core;
+- **CI-24**: `signoff run signoff/lfp.toml` of 2026-12-24 on the **schematic** (before the core was
+  drawn, before the restore path); not yet repeated on the extracted core.
 
-Also from the same run: loop crossover 151-245 kHz (ss to ff; the budget asks >= 120 kHz), trim slope
-102-107 uV a code at the output at tt (the procedure expects 100), and the channel follows its input
-within 10% from the first chop period after EN at every corner. Wall times are in notes/runtime.md.
+The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the
+specification defines it.
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| DM phase margin (0/70 C) | >= 55 deg | 95.7 / 96.1 | 101.4 / 96.5 | 95.8 / 95.7 | met, CI-25 |
+| CM phase margin (0/70 C) | >= 45 deg | 61.7 / 66.0 | 64.3 / 67.3 | 59.3 / 64.0 | met, CI-25 |
+| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.78 / 0.83 | 0.84 / 0.85 | 0.77 / 0.82 | met, CI-25 |
+| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.2 / 5.2 | 7.1 / 6.5 | 4.1 / 4.0 | met, CI-25 |
+| core_pm: the drawn core alone, extracted (0/70 C) | >= 55 deg | 96.1 / 95.7 | - | - | met at tt, sim-25 (`signoff sim signoff/lfp_core.toml core_loop`); every corner in CI |
+| pm_restore: DM margin with the restore path closed | >= 55 deg | 83.6 | 94.8 | 81.2 | met, sim-25 (bench loop_rst) |
+| cm_pm_restore: CM margin with the restore path closed | >= 45 deg | 68.0 | 69.5 | 65.5 | met, sim-25 |
+| trim_settle: ripple 3.7 ms after a 0 to +31 code change, off settled | <= 10 % | 0.92 % | no figure | 1.40 % | sim-25 (bench trimstep); ss pending (Open items) |
+| latch_recovery: gain 14 ms after the electrode common mode arrives | 39-41 dB | 39.82 dB | 39.69 dB | 39.83 dB | met, sim-25 with the first-cut restore switch (gate at 0 V); with the replica-biased switch in CI |
+| gain at 100 Hz | 39-41 dB | 39.85 dB | - | 39.83 dB (worst) | met, CI-24 |
+| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 7.4 mVpp | - | 22.7 mVpp (worst, seed 1) | met, CI-24 |
+| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 125.8 dB | 117.3 dB (worst, seed 7) | - | met, CI-24 |
+| supply current (tt only) | <= 140 uA | 78.6 uA | - | - | met, CI-24 |
+| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.78 dB | 39.65 dB (worst) | - | met, CI-24 |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 us | - | - | met, CI-24 |
+| stretch: supply rejection at 1 MHz | >= 40 dB | 187 dB | - | 179 dB (worst) | met, CI-24, nominal devices only |
+| stretch: residual offset after trim, model | <= 10 uV | - | - | - | not built (model) |
+| model agreement, logic bench and reset, flow slack and violations | see lock | - | - | - | not built yet |
+
+Also: the restore path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's
+1e12 (`make restore-off`, schematic, 2026-12-25; notes/restore.md); 3 of 30 mismatch samples at tt
+trim to codes +5, -11, -2 with residues under 43 uV (notes/mismatch.md). Wall times are in
+notes/runtime.md.
 
 ![channel at tt](doc/channel_tt.png)
 
