@@ -1,0 +1,50 @@
+# The corners' crossings (design review, second round, S5)
+
+`make crossings`: the benches loop, noise, startup and channel at four crossings of the
+specification's process, supply and temperature (crossings/lfp_crossings.toml), each run as
+`signoff sim crossings/lfp_crossings.toml BENCH --corner C -j 2 --out build/crossings/BENCH.C`,
+once, outside CI, on 2026-12-25 from 01:21 to 03:09, on the extracted core with the schematic
+blocks around it. The working tree changed while it ran, so each line gives the time its bench
+ran: before 02:02 the restore path's first cut (gate at 0 V, three chop periods); from 02:02 the
+replica-biased switch and from 02:07 lfp_ctrl's two windows; the noise bench ran in its
+static-level form (no logic, nodesets) at every crossing but ss_hv_hot, where it ran with the logic.
+Figures read from each run's log (build/crossings/BENCH.C.log).
+
+Crossings: ss_lv_cold_rclow = (ss, 1.71 V, 0 C, res and cap low); ff_lv_hot_rchigh = (ff, 1.71 V,
+70 C, res and cap high); ff_hv_cold = (ff, 1.89 V, 0 C); ss_hv_hot = (ss, 1.89 V, 70 C). Loop and
+noise run at 0 and 70 C at each, as their rows do.
+
+| crossing | bench (time) | row | figure | limit | status |
+|---|---|---|---|---|---|
+| ss_lv_cold_rclow | loop (01:22) | pm, cm_pm | 70 C: pm 97.5 deg; 0 C: no figure, "\|T\| peaks at 4.5e-7: no loop gain" | >= 55, >= 45 deg | missed at 0 C |
+| ss_lv_cold_rclow | noise (01:22) | noise | 0.795 / 0.801 uVrms (0 / 70 C) | <= 1.5 uVrms | met |
+| ss_lv_cold_rclow | startup (01:29) | startup | no figure: "the current is still outside the band at the end" | <= 100 us | missed |
+| ss_lv_cold_rclow | channel (01:40) | function, supply_current | no figure: "the output does not follow the input at the end" | 39-41 dB, <= 140 uA | missed |
+| ff_lv_hot_rchigh | loop (01:40) | pm, cm_pm | pm 95.1-95.6 deg, cm_pm 71.8-72.1 deg | >= 55, >= 45 deg | met |
+| ff_lv_hot_rchigh | noise (01:41) | noise | 0.828 / 1.149 uVrms (0 / 70 C) | <= 1.5 uVrms | met |
+| ff_lv_hot_rchigh | startup (01:48) | startup | 13.9 us | <= 100 us | met |
+| ff_lv_hot_rchigh | channel (01:58) | function, supply_current | 39.77 dB, 68.7 uA | 39-41 dB, <= 140 uA | met |
+| ff_hv_cold | loop (01:59) | pm, cm_pm | pm 95.2 deg, cm_pm 69.1-69.4 deg | >= 55, >= 45 deg | met |
+| ff_hv_cold | noise (02:00) | noise | 0.806 / 0.865 uVrms | <= 1.5 uVrms | met |
+| ff_hv_cold | startup (02:07) | startup | 14.6 us | <= 100 us | met |
+| ff_hv_cold | channel (02:27) | function, supply_current | 39.82 dB, 73.1 uA | 39-41 dB, <= 140 uA | met |
+| ss_hv_hot | loop (02:31) | pm, cm_pm | pm 95.8-96.0 deg, cm_pm 62.5-66.5 deg | >= 55, >= 45 deg | met |
+| ss_hv_hot | noise (02:34, with the logic) | noise | no figure: ngspice "no such plot named noise1" (.noise did not run) | <= 1.5 uVrms | not measured (the logic's form of the bench; bench noise no longer holds the logic) |
+| ss_hv_hot | startup (02:48) | startup | 11.7 us | <= 100 us | met |
+| ss_hv_hot | channel (03:08) | function, supply_current | 39.83 dB, 93.1 uA | 39-41 dB, <= 140 uA | met |
+
+## ss_lv_cold_rclow: the OTA held latched
+
+Every block that misses there misses for one reason, found in scratch runs at that crossing: the
+OTA's clamp gate vclamp, a ratio tap of vdd (24/36), sits only 0.57 V under vdd at 1.71 V, while
+at ss, 0 C and res low the tail units' overdrive is at its largest and the clamps' turn-on voltage
+at its highest. The clamps then cannot take the tail current before the tail runs out of room,
+the OTA holds the latched state (inputs and outputs near vdd) from power-up, and the loop has no
+gain (loop at 0 C), the bias current stays off its enabled value (startup: about 100 uA per copy
+against 94 uA) and the channel does not follow (channel). A mend under way places vclamp by a
+replica of a tail unit and two clamp fingers, at the same distance under the latch edge at every
+corner; its first try started the bias at that crossing in 991 us (limit 100 us), so it is not in
+the design yet. The crossing stays in signoff/pending (crossing_ss_lv_cold_rclow) with this reason.
+
+Not run again after the design's later changes; the noise at ss_hv_hot with the bench's present
+form was not run.
