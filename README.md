@@ -168,7 +168,7 @@ they were found):
 | S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner; lfp.trim.wait_time; notes/failures.md (trim settling attempts) |
 | S3 | a late electrode common mode left the channel without gain | the restore path and its detector (cir/lfp_restore.spice, DET in rtl/lfp_ctrl.sv); row latch_recovery (bench recover) at every corner; off-state leakage at ff 70 C (`make restore-off`, notes/restore.md) |
 | S4 | the start of chopping moved the OTA's offset at 0 C | found to be the operating point's tolerance frozen on the OTA's floating inputs (reltol x \|V\| on nodes held only by charge), not a circuit mechanism: scratch runs of 30 samples at tt 0 C with tight tolerances, notes/failures.md; what a tester sees is set by lfp_ctrl's restore window after EN, after which bench ripple captures (bench/ripple_run.sp) |
-| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md |
+| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; met at three crossings; at (ss, 1.71 V, 0 C, res/cap low) the OTA holds its latched state (vclamp too close to vdd), listed in signoff/pending |
 | S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
 | P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
 | P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |
@@ -192,8 +192,9 @@ signoff/pending lists every row, part and fault not met or not built, with its r
 - **Power-up with the OTA inputs low**: the restore path lifts gp/gn from far below the outputs at
   only about 1 nA (its weak-inversion switch is current-limited that way round); at power-up the
   electrodes' common mode lifts them through Cin instead (bench channel from 0 V).
-- **Crossings**: notes/crossings.md, when its run is complete; the startup at (ss, 1.71 V, 0 C,
-  res and cap low) is listed there.
+- **Crossing (ss, 1.71 V, 0 C, res and cap low)**: the OTA holds its latched state from power-up
+  there (vclamp, a ratio tap of vdd, leaves the clamps no room), so loop, startup and channel give
+  no figure; notes/crossings.md. A replica-placed vclamp is being tried.
 - **Mismatch table**: `make mismatch` ran 3 of its 30 samples (notes/mismatch.md).
 - Not built: the model, the logic's Icarus benches and OpenROAD flow, three planted faults (model,
   logic, trim) and the datasheet (the next work order).
