@@ -67,7 +67,7 @@ specification defines it.
 | pm_restore: DM margin with the restore path closed | >= 55 deg | 83.6 | 94.8 | 81.2 | met, sim-25 (bench loop_rst) |
 | cm_pm_restore: CM margin with the restore path closed | >= 45 deg | 68.0 | 69.5 | 65.5 | met, sim-25 |
 | trim_settle: ripple 3.7 ms after a 0 to +31 code change, off settled | <= 10 % | 0.92 % | no figure | 1.40 % | sim-25 (bench trimstep); ss pending (Open items) |
-| latch_recovery: gain 14 ms after the electrode common mode arrives | 39-41 dB | 39.82 dB | 39.69 dB | 39.83 dB | met, sim-25 with the first-cut restore switch (gate at 0 V); with the replica-biased switch in CI |
+| latch_recovery: gain 14 ms after the electrode common mode arrives | 39-41 dB | 39.82 dB | 39.78 dB | 39.83 dB | met, sim-25: ss with the replica-biased restore switch; tt and ff with its first cut (gate at 0 V) |
 | gain at 100 Hz | 39-41 dB | 39.85 dB | - | 39.83 dB (worst) | met, CI-24 |
 | ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 7.4 mVpp | - | 22.7 mVpp (worst, seed 1) | met, CI-24 |
 | supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 125.8 dB | 117.3 dB (worst, seed 7) | - | met, CI-24 |
