@@ -70,6 +70,7 @@ specification defines it.
 | latch_recovery: gain 14 ms after the electrode common mode arrives | 39-41 dB | 39.82 dB | 39.78 dB | 39.83 dB | met, sim-25: ss with the replica-biased restore switch; tt and ff with its first cut (gate at 0 V) |
 | gain at 100 Hz | 39-41 dB | 39.85 dB | - | 39.83 dB (worst) | met, CI-24 |
 | ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 7.4 mVpp | - | 22.7 mVpp (worst, seed 1) | met, CI-24 |
+| the same at ss, 2 of the 8 seeds, extracted core | <= 60 mVpp | - | codes -1 and +6, residues 24 and 12 uV; 0.23 mVpp at 0 C (seed 1) | - | sim-25 (`--samples 2`), trim search read from its captures; the 70 C captures were still running |
 | supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 125.8 dB | 117.3 dB (worst, seed 7) | - | met, CI-24 |
 | supply current (tt only) | <= 140 uA | 78.6 uA | - | - | met, CI-24 |
 | function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.78 dB | 39.65 dB (worst) | - | met, CI-24 |
