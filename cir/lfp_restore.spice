@@ -74,7 +74,7 @@ xk7 k6 vbn k7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 
 xk8 k7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * ---- gate mux: rg = vdd (rst low) or vgr (rst high) -----------------------------------------------
-* minimum size: rg carries only the four switch gates (about 4 fF) and no DC current, so a
+* minimum size: rg carries only the four switch gates (4 x 0.84 um2, about 30 fF) and no DC current, so a
 * w=0.42 l=0.15 device slews it in nanoseconds against a 125 us phase
 xgp rg rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xgn rg rst vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
