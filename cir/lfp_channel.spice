@@ -18,7 +18,7 @@
 + trim5 op on opx onx
 * logic: synthesised lfp_ctrl (kit standard cells): chop drives, enable, trim bits
 xctrl vdd vss en_pin phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 det ch1 ch1b ch2 ch2b en enb
-+ t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b sgn sgnb rst rstb lfp_ctrl
++ t0 t1 t2 t3 t4 sgn sgnb rst lfp_ctrl
 xbias vdd vss en enb vbp vbn vcm vclamp lfp_bias
 * input chopper: straight inp -> ci_n, inn -> ci_p
 xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=5 wp=15 l=0.15

@@ -6,8 +6,10 @@
 // Idle and reset drive the straight phase: ch1 = PHI1 | ~run, ch2 = PHI2 & run. With PHI
 // static the flops are bistable, but with EN low they are held in reset, so the DC state
 // of the channel never depends on them.
-// Power-down (en/enb) and the trim enables (t/tb, sgn/sgnb) come straight from the pins.
-// Restore (rst/rstb): closes the channel's restore path (op -> gn, on -> gp, about 40 Mohm)
+// Power-down (en/enb) and the trim enables (t, sgn/sgnb) come straight from the pins; the
+// enables' complements and rst's are not outputs: no block uses them, and each would be a
+// buffer that every channel simulation carries at transistor level.
+// Restore (rst): closes the channel's restore path (op -> gn, on -> gp, about 40 Mohm)
 // during PHI2 for the first RESTORE_SHORT chop periods after run rises (after EN rises), for
 // RESTORE_LONG periods after a change of TRIM while running (the trim procedure's wait), and
 // during PHI2 whenever DET is high (the channel's detector: the OTA input pair cut off). Gated by PHI2 & run like ch2,
@@ -27,11 +29,9 @@ module lfp_ctrl (
     output logic       en,    // power-down to the analog blocks
     output logic       enb,
     output logic [4:0] t,     // trim bit enables
-    output logic [4:0] tb,
     output logic       sgn,   // trim sign
     output logic       sgnb,
-    output logic       rst,   // restore path closed (high)
-    output logic       rstb
+    output logic       rst    // restore path closed (high)
 );
 
   // Restore window lengths, in chop periods (PHI2 phases with the path closed).
@@ -89,7 +89,6 @@ module lfp_ctrl (
   end
 
   assign rst  = PHI2 & run & (~done | DET);
-  assign rstb = ~rst;
 
   assign ch1  = PHI1 | ~run;
   assign ch1b = ~ch1;
@@ -99,7 +98,6 @@ module lfp_ctrl (
   assign en   = EN;
   assign enb  = ~EN;
   assign t    = TRIM[4:0];
-  assign tb   = ~TRIM[4:0];
   assign sgn  = TRIM[5];
   assign sgnb = ~TRIM[5];
 

@@ -29,8 +29,8 @@ TOP = "lfp_ctrl"
 PORTS = (["vdd", "vss", "EN", "PHI1", "PHI2"]
          + [f"TRIM{i}" for i in range(6)] + ["DET"]
          + ["ch1", "ch1b", "ch2", "ch2b", "en", "enb"]
-         + [f"t{i}" for i in range(5)] + [f"t{i}b" for i in range(5)]
-         + ["sgn", "sgnb", "rst", "rstb"])
+         + [f"t{i}" for i in range(5)]
+         + ["sgn", "sgnb", "rst"])
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONST = {"0": "vss", "1": "vdd"}
 # Pin names that are outputs in every sky130_fd_sc_hd cell; used only when the JSON gives
