@@ -1,5 +1,6 @@
 * gain: differential gain at 100 Hz, 100 uV peak through 10 kOhm per leg, 10 pF per output,
-* chopping at 4 kHz; DFT over the last two whole 100 Hz periods (lfp.post gain).
+* chopping at 4 kHz; DFT over the last whole 100 Hz period, 2 to 12 ms, after the restore window
+* (lfp.post gain).
 .include ../cir/lfp_channel.spice
 .param vid=100u fin=100
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
@@ -21,7 +22,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
-tran 1u 22m 0 2u
+tran 1u 12m 0 2u
 wrdata tran.txt v(outp) v(outn)
 .endc
 .end

@@ -8,8 +8,11 @@ chop periods, is the signed ripple r(c), which the trim moves linearly with the 
 
     r(c) = r0 + s * c,   s = expected slope (V at the output per code)
 
-The procedure measures r at two codes, finds the slope and the zero, and measures the computed
-code and its neighbours; the code with the smallest |r| wins. It refuses a capture whose chop
+The procedure measures r at code 0, then at the code that the expected slope points to (or at
++-8 where that lies within 4 codes of 0, too close for a slope), finds the slope and the zero from
+the two, measures the zero's nearest code and the neighbour on the zero's side of it; the code
+with the smallest |r| among them wins. Three or four captures in all, each a wait of 13 chop
+periods on a tester. It refuses a capture whose chop
 reference has the wrong period or duty, that holds fewer than two whole chop periods, whose
 output common mode is off, that is still decaying (the tester did not wait long enough after
 the last code change), or whose slope has the wrong sign or lies outside x0.5..x2 of the
@@ -157,18 +160,22 @@ def ripple_pp(cap: Capture, lim: Limits = Limits()) -> float:
 
 
 def search(measure: Callable[[int], Capture], expected_slope: float,
-           first=(0, 8), lim: Limits = Limits()) -> Result:
+           start: int = 0, fallback: int = 8, lim: Limits = Limits()) -> Result:
     """The production trim search.
 
     measure(code) returns a settled capture at that code (the caller waits the settling
     time after each change; see wait_time). expected_slope is the design's signed ripple
-    change per code (V/code).
+    change per code (V/code). The second code is the one that the expected slope gives for
+    the zero, or start +- fallback where that lies closer than fallback / 2 to start (two
+    codes that close give a poor slope); the slope itself comes from the two measurements,
+    so a dead or reversed trim is caught whatever the expected slope says.
     """
     if not expected_slope or not np.isfinite(expected_slope):
         raise TrimError("expected slope must be a non-zero number")
-    c0, c1 = first
-    if c0 == c1:
-        raise TrimError("the first two codes must differ")
+    if int(fallback) != fallback or fallback < 2:
+        raise TrimError("the fallback step must be a whole number of codes, at least 2")
+    if not CODE_MIN <= start <= CODE_MAX:
+        raise TrimError(f"start code {start} is outside {CODE_MIN}..{CODE_MAX}")
     got = {}
 
     def at(c):
@@ -176,8 +183,18 @@ def search(measure: Callable[[int], Capture], expected_slope: float,
             got[c] = signed_ripple(measure(c), lim)
         return got[c]
 
-    r0, r1 = at(c0), at(c1)
-    slope = (r1 - r0) / (c1 - c0)
+    def clip(c):
+        return int(np.clip(c, CODE_MIN, CODE_MAX))
+
+    r0 = at(start)
+    guess = start - r0 / expected_slope
+    c1 = clip(np.round(guess))
+    if abs(c1 - start) < fallback / 2:
+        c1 = clip(start + fallback if guess >= start else start - fallback)
+    if c1 == start:
+        raise TrimError(f"no second code for the slope from start code {start}")
+    r1 = at(c1)
+    slope = (r1 - r0) / (c1 - start)
     ratio = slope / expected_slope
     if ratio <= 0:
         raise TrimError(f"trim slope {slope * 1e6:.4g} uV/code has the wrong sign "
@@ -186,13 +203,15 @@ def search(measure: Callable[[int], Capture], expected_slope: float,
         raise TrimError(f"trim slope {slope * 1e6:.4g} uV/code is x{ratio:.3g} of the expected "
                         f"{expected_slope * 1e6:.4g}: outside x{lim.slope_range[0]}..x"
                         f"{lim.slope_range[1]}")
-    zero = c0 - r0 / slope
+    zero = start - r0 / slope
     if zero < CODE_MIN - 0.5 or zero > CODE_MAX + 0.5:
         raise TrimError(f"the offset needs code {zero:.1f}, outside the trim range")
-    centre = int(np.clip(np.round(zero), CODE_MIN, CODE_MAX))
-    for c in (centre - 1, centre, centre + 1):
-        if CODE_MIN <= c <= CODE_MAX:
-            at(c)
+    centre = clip(np.round(zero))
+    rc = at(centre)
+    # the zero lies below the centre where the centre's residue has the slope's sign
+    side = centre - 1 if rc / slope > 0 else centre + 1
+    if CODE_MIN <= side <= CODE_MAX:
+        at(side)
     best = min((c for c in got if abs(c - centre) <= 1), key=lambda c: (abs(got[c]), abs(c)))
     return Result(code=best, ripple=got[best], slope=slope, zero=zero, measured=dict(got))
 

@@ -130,3 +130,35 @@ def test_wait_time_and_pins():
     assert trim.pins(9)["TRIM5"] == 0
     with pytest.raises(trim.TrimError):
         trim.pins(32)
+
+
+@pytest.mark.parametrize("vos, second", [(1.0e-3, 9), (-1.5e-3, -13), (0.2e-3, 8), (-0.2e-3, -8)])
+def test_search_codes_measured(vos, second):
+    # code 0, then the code the expected slope points to, or +-8 where that lies within 4 of 0;
+    # then the zero's code and one neighbour: at most four captures
+    seen = []
+    measure = channel(vos)
+
+    def counted(code):
+        seen.append(code)
+        return measure(code)
+    r = trim.search(counted, LSB)
+    assert seen[:2] == [0, second]
+    assert len(seen) == len(set(seen)) <= 4
+    assert r.code == int(np.round(vos / LSB))
+
+
+def test_search_neighbour_on_the_zeros_side():
+    # the zero at 10.3 and at 9.7: the neighbour measured is 11 in the first case, 9 in the second
+    for vos, side in ((10.3 * LSB, 11), (9.7 * LSB, 9)):
+        seen = []
+        measure = channel(vos, noise=0.0, spike=0.0)
+        trim.search(lambda c: seen.append(c) or measure(c), LSB)
+        assert side in seen and (20 - side) not in seen
+
+
+def test_search_bad_arguments_fail():
+    with pytest.raises(trim.TrimError, match="fallback"):
+        trim.search(channel(1e-3), LSB, fallback=1)
+    with pytest.raises(trim.TrimError, match="start code"):
+        trim.search(channel(1e-3), LSB, start=40)
