@@ -25,12 +25,15 @@ rt4 trim_s trim4 1k
 rt5 trim_s trim5 1k
 .include inc/loads.sp
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 5 us: between chop edges the output is smooth, and ngspice's own step control takes
+* the edges; psrr at tt (sample 1) gave the same gain (39.80 dB) and rejection (100.5 / 99.54 dB
+* at 100 Hz / 1 kHz) with max steps of 2 and 5 us (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd)
-tran 1u 14m 0 2u uic
+tran 1u 14m 0 5u uic
 wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd)
 .endc
 .end

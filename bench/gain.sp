@@ -15,6 +15,9 @@ ren en_s en 1k
 .include inc/loads.sp
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 5 us: between chop edges the output is smooth, and ngspice's own step control takes
+* the edges; psrr at tt (sample 1) gave the same gain (39.80 dB) and rejection (100.5 / 99.54 dB
+* at 100 Hz / 1 kHz) with max steps of 2 and 5 us (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,7 +25,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
-tran 1u 12m 0 2u
+tran 1u 12m 0 5u
 wrdata tran.txt v(outp) v(outn)
 .endc
 .end

@@ -17,6 +17,9 @@ ren en_s en 1k
 vdd1 vdd_a 0 dc {vdd} sin({vdd} {vsup} {fs1})
 vdd2 vdd vdd_a dc 0 sin(0 {vsup} {fs2})
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 5 us: between chop edges the output is smooth, and ngspice's own step control takes
+* the edges; psrr at tt (sample 1) gave the same gain (39.80 dB) and rejection (100.5 / 99.54 dB
+* at 100 Hz / 1 kHz) with max steps of 2 and 5 us (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,7 +27,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
-tran 1u 12m 0 2u
+tran 1u 12m 0 5u
 wrdata tran.txt v(outp) v(outn)
 .endc
 .end

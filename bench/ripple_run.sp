@@ -20,6 +20,10 @@ ren en_s en 1k
 .include inc/loads.sp
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 5 us: between chop edges the output is smooth, and ngspice's own step control takes
+* the edges; a capture at tt (code 0, sample 1) gave the same signed ripple (-613.35 uV) and
+* peak-to-peak (1.245 mV) with max steps of 0.5, 2 and 5 us, in 83 s at 5 us against 155 s at
+* 0.5 us (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +31,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1)
-tran 0.2u 2.0m 0 0.5u
+tran 0.2u 2.0m 0 5u
 linearize v(outp) v(outn) v(phi1)
 wrdata capture.txt v(outp) v(outn) v(phi1)
 .endc

@@ -63,6 +63,10 @@ clb_n outn_b 0 10p
 .nodeset v(xs.xch.gp)={0.43*vdd} v(xs.xch.gn)={0.43*vdd} v(xs.op)={0.43*vdd} v(xs.on)={0.43*vdd}
 .nodeset v(xa.xch.gp)={0.43*vdd} v(xa.xch.gn)={0.43*vdd} v(xa.op)={0.43*vdd} v(xa.on)={0.43*vdd}
 .nodeset v(xb.xch.gp)={0.43*vdd} v(xb.xch.gn)={0.43*vdd} v(xb.op)={0.43*vdd} v(xb.on)={0.43*vdd}
+* Max step 5 us: between chop edges the output is smooth, and ngspice's own step control takes
+* the edges; a capture at tt (code 0, sample 1) gave the same signed ripple (-613.35 uV) and
+* peak-to-peak (1.245 mV) with max steps of 0.5, 2 and 5 us, in 83 s at 5 us against 155 s at
+* 0.5 us (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -70,7 +74,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xs.xch.ch1) v(xs.xch.ch2) v(xs.xch.en) v(xs.xch.rst)
 save v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
-tran 0.2u 4.5m 0 0.5u
+tran 0.2u 4.5m 0 5u
 linearize v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
 wrdata tran.txt v(outp_s) v(outn_s) v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(phi1) v(xs.xch.rst)
 .endc
