@@ -3,9 +3,13 @@
 // run is EN synchronised on PHI1: two flops clocked on the rising edge of PHI1, reset
 // asynchronously while EN is low. run therefore changes only at a PHI1 rising edge, while
 // ch1 is high whatever run is, so chopping starts on a whole PHI2 phase (no runt phase).
-// Idle and reset drive the straight phase: ch1 = PHI1 | ~run, ch2 = PHI2 & run. With PHI
-// static the flops are bistable, but with EN low they are held in reset, so the DC state
-// of the channel never depends on them.
+// Idle and reset drive the straight phase: ch1 = PHI1 | (~run & ~PHI2), ch2 = PHI2 & run.
+// run clears at once when EN falls; if PHI2 is high then, ch2 falls and ch1 waits for PHI2 to
+// fall, so the drives keep the phases' gap (with ch1 = PHI1 | ~run it rose as ch2 fell).
+// With PHI static the flops are bistable, but with EN low they are held in reset, so the DC
+// state of the channel never depends on them.
+// A trim change makes the window in progress, and every later one until EN falls, long
+// (long_w is cleared only by EN low): a window that DET restarts after a code change is long.
 // Power-down (en/enb) and the trim enables (t, sgn/sgnb) come straight from the pins; the
 // enables' complements and rst's are not outputs: no block uses them, and each would be a
 // buffer that every channel simulation carries at transistor level.
@@ -90,7 +94,7 @@ module lfp_ctrl (
 
   assign rst  = PHI2 & run & (~done | DET);
 
-  assign ch1  = PHI1 | ~run;
+  assign ch1  = PHI1 | (~run & ~PHI2);
   assign ch1b = ~ch1;
   assign ch2  = PHI2 & run;
   assign ch2b = ~ch2;
