@@ -4,7 +4,8 @@
 A command bench: signoff runs it once for each corner and mismatch sample with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST set; each code and temperature is its own deck (bench/ripple_run.sp), its own
 operating point, then the procedure's EN toggle and a 2 ms transient whose last 0.5 ms (two chop
-periods, after the restore window) is the capture. Exits non-zero when a simulation or the trim
+periods, after the restore window) is the capture: three or four codes at 27 C (lfp.trim.search),
+then the trimmed code at 0 and 70 C. Exits non-zero when a simulation or the trim
 fails.
 """
 import os
@@ -17,10 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lfp import deck, measure, post, trim  # noqa: E402
 
 BENCH = Path(__file__).with_name("ripple_run.sp")
-# Signed ripple per code at the output (V/code): the trim DAC's LSB referred to the OTA input,
-# about 0.1 mV at tt (ILSB 20 nA / gm1 0.19 mS), with unity DC gain from the OTA's input offset to
-# op - on; positive: a positive code raises the signed ripple (lfp.trim's convention).
-EXPECTED_SLOPE = 0.1e-3
+# Signed ripple per code at the output (V/code): the design's, lfp.trim.DESIGN_SLOPE
+EXPECTED_SLOPE = trim.DESIGN_SLOPE
 # The analog cells that signoff must hand over in $SIGNOFF_NETLIST (its `cell` list in
 # signoff/lfp.toml): the drawn core as extracted, and the schematic blocks around it.
 NEED = ("lfp_core", "lfp_chop", "lfp_bias", "lfp_pseudor", "lfp_restore")

@@ -19,6 +19,12 @@ the last code change), or whose slope has the wrong sign or lies outside x0.5..x
 expected: a dead or sign-swapped trim raises TrimError instead of reading as trimmed.
 
 Codes are signed: c in -31..31; the pins are TRIM[4:0] = |c| and TRIM[5] = (c < 0).
+
+As a tester runs it (python3 -m lfp.trim CAPTURE...): each capture file holds one code's
+capture (read_capture gives the format); the command replays the search over the files given,
+and prints either the code to set next (exit 3: set it, wait wait_time, capture, run again with
+the new file added) or the trimmed code (exit 0). A bad capture, a dead or reversed trim, or an
+offset out of range prints the reason and exits 1.
 """
 from __future__ import annotations
 
@@ -28,6 +34,11 @@ from typing import Callable
 import numpy as np
 
 CODE_MIN, CODE_MAX = -31, 31
+
+# The design's signed ripple per code at the output (V/code): the trim DAC's LSB referred to the
+# OTA input, about 0.1 mV at tt (ILSB 20 nA / gm1 0.19 mS), with unity DC gain from the OTA's
+# input offset to op - on; positive: a positive code raises the signed ripple.
+DESIGN_SLOPE = 0.1e-3
 
 # lfp_ctrl's restore window after a code change while chopping runs (RESTORE_LONG in
 # rtl/lfp_ctrl.sv): the path closes in the PHI2 phases of 12 chop periods, counted from the first
@@ -225,3 +236,114 @@ def wait_time(f_chop: float, periods: int = RESTORE_LONG_PERIODS) -> float:
     if int(periods) != periods or periods < 1:
         raise TrimError("the restore window must be a whole number of chop periods, at least 1")
     return (periods + 1) / f_chop
+
+
+# ---------------------------------------------------------------- captures on file
+
+def read_capture(path) -> tuple:
+    """One capture file: comment lines '# code = N' and '# fs = F' (Hz), then a line naming the
+    columns vdiff vcm phi1, then one row of three numbers (V) a sample. Returns (code, Capture)."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as exc:
+        raise TrimError(f"{path}: cannot read: {exc}") from exc
+    head, rows = {}, []
+    columns = None
+    for n, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            if "=" in text:
+                key, value = (x.strip() for x in text[1:].split("=", 1))
+                head[key] = value
+            continue
+        if columns is None:
+            columns = text.split()
+            if columns != ["vdiff", "vcm", "phi1"]:
+                raise TrimError(f"{path}:{n}: columns must be 'vdiff vcm phi1', not {text!r}")
+            continue
+        parts = text.split()
+        try:
+            row = [float(x) for x in parts]
+        except ValueError:
+            raise TrimError(f"{path}:{n}: not three numbers: {text!r}") from None
+        if len(row) != 3:
+            raise TrimError(f"{path}:{n}: {len(row)} values, expected 3")
+        rows.append(row)
+    for key in ("code", "fs"):
+        if key not in head:
+            raise TrimError(f"{path}: no '# {key} = ...' line")
+    try:
+        code, fs = int(head["code"]), float(head["fs"])
+    except ValueError:
+        raise TrimError(f"{path}: code or fs is not a number") from None
+    pins(code)   # a code out of range raises
+    if not rows:
+        raise TrimError(f"{path}: no samples")
+    data = np.array(rows)
+    return code, Capture(fs, data[:, 0], data[:, 1], data[:, 2])
+
+
+def write_capture(path, code: int, cap: Capture, note: str = "") -> None:
+    """The format that read_capture reads."""
+    with open(path, "w") as f:
+        if note:
+            f.write(f"# {note}\n")
+        f.write(f"# code = {int(code)}\n# fs = {cap.fs:.9g}\nvdiff vcm phi1\n")
+        for a, b, c in zip(cap.vdiff, cap.vcm, cap.ref):
+            f.write(f"{a:.9g} {b:.9g} {c:.6g}\n")
+
+
+class NeedCapture(Exception):
+    """The search asks for a code that no capture file holds."""
+
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def trim_files(paths, expected_slope: float = DESIGN_SLOPE, lim: Limits = Limits()) -> Result:
+    """The search over captures on file; raises NeedCapture with the next code to capture."""
+    by_code = {}
+    for p in paths:
+        code, cap = read_capture(p)
+        if code in by_code:
+            raise TrimError(f"two captures of code {code}: {by_code[code][0]} and {p}")
+        by_code[code] = (p, cap)
+
+    def measure(code):
+        if code not in by_code:
+            raise NeedCapture(code)
+        return by_code[code][1]
+    return search(measure, expected_slope, lim=lim)
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python3 -m lfp.trim",
+                                 description="hesper-lfp trim search over capture files")
+    ap.add_argument("captures", nargs="+", help="capture files (see lfp.trim.read_capture)")
+    ap.add_argument("--slope", type=float, default=DESIGN_SLOPE,
+                    help="expected signed ripple per code at the output, V (default %(default)g)")
+    ap.add_argument("--fc", type=float, default=4000.0, help="chop frequency, Hz (default 4000)")
+    args = ap.parse_args(argv)
+    try:
+        r = trim_files(args.captures, args.slope, Limits(fc=args.fc))
+    except NeedCapture as need:
+        print(f"next = {need.code}")
+        print(f"wait_ms = {wait_time(args.fc) * 1e3:.6g}")
+        return 3
+    except TrimError as exc:
+        print(f"trim: {exc}", file=sys.stderr)
+        return 1
+    print(f"code = {r.code}")
+    print(f"residue_uv = {r.ripple * 1e6:.6g}")
+    print(f"slope_uv = {r.slope * 1e6:.6g}")
+    print(f"zero = {r.zero:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
