@@ -6,11 +6,7 @@
 * through 1 kOhm: lfp_ctrl is not part of this bench, since it opens the path at every static
 * operating point. Tian's probe between the OTA output (op/on) and the core's sense input
 * (opx/onx), driven differentially, then in common (lfp.post loop_rst).
-.include ../cir/lfp_core.spice
-.include ../cir/lfp_bias.spice
-.include ../cir/lfp_chop.spice
-.include ../cir/lfp_pseudor.spice
-.include ../cir/lfp_restore.spice
+.include ../cir/lfp_channel.spice
 .param vid=0 fin=100
 .include inc/source.sp
 vdd vdd 0 {vdd}
@@ -26,20 +22,11 @@ renb 0 enb 1k
 rrst hi rst 1k
 * trim code 0: t0..t4 and sgn tied low
 rtr 0 t0 1k
-xbias vdd 0 en enb vbp vbn vcm vclamp lfp_bias
-xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=5 wp=15 l=0.15
-xcin_n gn ci_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
-xcin_p gp ci_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
-xcfb_n gn fbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xcfb_p gp fbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=0.42 wp=1.26 l=0.15
-* the pseudo-resistors and the restore path hang on the probe's load side (opx/onx, one wire with
-* op/on in the channel), so that every feedback path runs through the probe
-xprn opx gn lfp_pseudor
-xprp onx gp lfp_pseudor
-xrst vdd 0 gp gn opx onx vbp vbn vclamp rst det enb lfp_restore
-xdut vdd 0 gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
-+ t0 t0 t0 t0 t0 t0 sgnb lfp_core
+* the channel's analog blocks and estimated wiring (cir/lfp_channel.spice), trim code 0; the
+* pseudo-resistors and the restore path hang on the probe's load side (opx/onx), so that every
+* feedback path runs through the probe
+xana vdd 0 inp inn outp outn op on opx onx gp gn ch1 ch1b ch2 ch2b en enb t0 t0 t0 t0 t0 t0 sgnb
++ rst det lfp_chan_analog
 .include inc/loads.sp
 vpp opx op dc 0 ac 0
 vpn onx on dc 0 ac 0

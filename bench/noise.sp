@@ -3,18 +3,14 @@
 * 8/(pi^2 k^2) plus the tail, referred by the chopped gain Gch = sum 8/(pi^2 k^2) Re H(k fc) of an
 * .ac of the same run, integrated over 299 Hz (lfp.post noise). Includes the 10 kOhm sources,
 * the input chopper's switches and the OTA. Default solver (KLU breaks .noise).
-* The channel's analog blocks as lfp_chan_open joins them (op/on one wire with opx/onx), with the
+* The channel's analog blocks (lfp_chan_analog, op/on one wire with opx/onx, as in lfp_channel), with the
 * straight phase (ch1 high), enable, trim code 0 and the restore path open (rst low) as static
 * levels through 1 kOhm: at a static point lfp_ctrl only holds those levels, and its kit flops
 * (sky130_fd_sc_hd__dfrtp_1) keep ngspice's operating points from converging (below).
 * Then a short transient from the same operating point, with the same static levels, whose first
 * and last points lfp.post noise compares with the operating points of the .op, the .noise and the
 * .ac (the .noise and .ac are only as good as their points).
-.include ../cir/lfp_core.spice
-.include ../cir/lfp_bias.spice
-.include ../cir/lfp_chop.spice
-.include ../cir/lfp_pseudor.spice
-.include ../cir/lfp_restore.spice
+.include ../cir/lfp_channel.spice
 .param vid=0 fin=100 tchop=250u
 * the settling transient's length (below; lfp.post noise checks that the run reached it)
 .param tsettle=1m
@@ -34,31 +30,9 @@ rch2 0 ch2 1k
 renb 0 enb 1k
 rrst 0 rst 1k
 rtr 0 t0 1k
-* the blocks and estimated loads of lfp_chan_open (cir/lfp_channel.spice), node for node
-xbias vdd 0 en enb vbp vbn vcm vclamp lfp_bias
-xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=5 wp=15 l=0.15
-xcin_n gn ci_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
-xcin_p gp ci_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=100 mult=100
-xcfb_n gn fbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xcfb_p gp fbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd 0 lfp_chop wn=0.42 wp=1.26 l=0.15
-xprn op gn lfp_pseudor
-xprp on gp lfp_pseudor
-xrst vdd 0 gp gn op on vbp vbn vclamp rst det enb lfp_restore
-xcore vdd 0 gp gn op on op on outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
-+ t0 t0 t0 t0 t0 t0 sgnb lfp_core
-cbp_n ci_n 0 200f
-cbp_p ci_p 0 200f
-cw_gn gn 0 10f
-cw_gp gp 0 10f
-cw_fbn fbn 0 5f
-cw_fbp fbp 0 5f
-cw_ch1 ch1 0 60f
-cw_ch1b ch1b 0 60f
-cw_ch2 ch2 0 60f
-cw_ch2b ch2b 0 60f
-cw_outp outp 0 20f
-cw_outn outn 0 20f
+* the channel's analog blocks and estimated wiring (cir/lfp_channel.spice), trim code 0
+xana vdd 0 inp inn outp outn op on op on gp gn ch1 ch1b ch2 ch2b en enb t0 t0 t0 t0 t0 t0 sgnb
++ rst det lfp_chan_analog
 * The operating points. On lfp_channel (with lfp_ctrl) the .noise's own operating point came from
 * ngspice's transient fallback in four of the six corner runs (tt 70 C, ss 0 C, ff 0 and 70 C), and
 * at ss 0 C the .op's too; the fallback stopped with gp, gn near 1.27 V, 0.34 V above op, on, and
@@ -78,17 +52,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(ch1) v(ch2) v(en) v(rst) v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
+wrdata op.txt v(ch1) v(ch2) v(en) v(rst) v(gp) v(gn) v(op) v(on) v(xana.xcore.x1p) v(xana.xcore.x1n)
 noise v(outp,outn) vsp dec 40 100 200k
 * the plots before the integrated noise: the spectral densities, then the .noise's operating point
 setplot previous
 wrdata noise.txt onoise_spectrum
 setplot previous
-wrdata noise_op.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
+wrdata noise_op.txt v(gp) v(gn) v(op) v(on) v(xana.xcore.x1p) v(xana.xcore.x1n)
 ac dec 40 100 200k
 wrdata ac.txt v(outp) v(outn)
 setplot previous
-wrdata ac_op.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
+wrdata ac_op.txt v(gp) v(gn) v(op) v(on) v(xana.xcore.x1p) v(xana.xcore.x1n)
 * The settling transient, from the operating point (no uic: tran solves the same .op the same way),
 * with the same static levels and inputs; tsettle = 1 ms is over 100 times the settling of the
 * loop (crossover 150..250 kHz), of the CMFB loop and of the bias, all microseconds. The fast nodes
@@ -100,6 +74,6 @@ wrdata ac_op.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
 * opposite output, so at a DC solution gp = on and gn = op (also within 5 mV). The
 * pseudo-resistors' and the restore switches' middle nodes (m, sp, sn) are as slow and not compared.
 tran 5u $&tsettle
-wrdata tran.txt v(gp) v(gn) v(op) v(on) v(xcore.x1p) v(xcore.x1n)
+wrdata tran.txt v(gp) v(gn) v(op) v(on) v(xana.xcore.x1p) v(xana.xcore.x1n)
 .endc
 .end

@@ -19,6 +19,16 @@
 * logic: synthesised lfp_ctrl (kit standard cells): chop drives, enable, trim bits
 xctrl vdd vss en_pin phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 det ch1 ch1b ch2 ch2b en enb
 + t0 t1 t2 t3 t4 sgn sgnb rst lfp_ctrl
+xana vdd vss inp inn outp outn op on opx onx gp gn ch1 ch1b ch2 ch2b en enb t0 t1 t2 t3 t4 sgn
++ sgnb rst det lfp_chan_analog
+.ends lfp_chan_open
+
+* lfp_chan_analog: the channel's analog blocks and their estimated wiring, without the logic; the
+* channel above and the benches that hold the drives as static levels (noise, loop_rst) use it,
+* so that each block is written once. op/on is the OTA output, opx/onx the core's sense input
+* (one wire in lfp_channel); the pseudo-resistors and the restore path hang on opx/onx.
+.subckt lfp_chan_analog vdd vss inp inn outp outn op on opx onx gp gn ch1 ch1b ch2 ch2b en enb
++ t0 t1 t2 t3 t4 sgn sgnb rst det
 xbias vdd vss en enb vbp vbn vcm vclamp lfp_bias
 * input chopper: straight inp -> ci_n, inn -> ci_p
 xchin inp inn ci_n ci_p ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=5 wp=15 l=0.15
@@ -32,10 +42,10 @@ xcfb_p gp fbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
 * feedback chopper: straight outn -> fbn, outp -> fbp
 xchfb outn outp fbn fbp ch1 ch1b ch2 ch2b vdd vss lfp_chop wn=0.42 wp=1.26 l=0.15
 * pseudo-resistors: DC path from each OTA output to the opposite input
-xprn op gn lfp_pseudor
-xprp on gp lfp_pseudor
+xprn opx gn lfp_pseudor
+xprp onx gp lfp_pseudor
 * restore path beside the pseudo-resistors (op -> gn, on -> gp) and its detector
-xrst vdd vss gp gn op on vbp vbn vclamp rst det enb lfp_restore
+xrst vdd vss gp gn opx onx vbp vbn vclamp rst det enb lfp_restore
 xcore vdd vss gp gn op on opx onx outp outn ch1 ch1b ch2 ch2b vbp vbn vcm vclamp enb
 + t0 t1 t2 t3 t4 sgn sgnb lfp_core
 * estimated loads: MIM bottom plates (about 2% of Cin to substrate, not in the kit's model) and
@@ -52,7 +62,7 @@ cw_ch2 ch2 vss 60f
 cw_ch2b ch2b vss 60f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
-.ends lfp_chan_open
+.ends lfp_chan_analog
 
 .subckt lfp_channel vdd vss inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5
 xch vdd vss inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 op on op on
