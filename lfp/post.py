@@ -151,7 +151,7 @@ def _tian(run: Run, mode: str):
     ia = 1.0 - ib
     T = m.tian_loop_gain(va, vb, ia, ib)
     pm, fu = m.phase_margin(f, T)
-    return {"pm": pm, "fu_khz": fu / 1e3, "t0_db": 20 * math.log10(abs(T[0]))}
+    return {"pm": pm, "fu_khz": fu / 1e3, "t0_db": 20 * math.log10(abs(T[0])), "f": f, "T": T}
 
 
 def loop(run: Run):
@@ -315,7 +315,22 @@ def psrr_hf(run: Run):
 
 
 def channel(run: Run):
-    return _powered(run)
+    d = run.data("tran.txt")
+    t = d["time"]
+    ch1, ch2 = run.col(d, "(xdut.xch.ch1)"), run.col(d, "(xdut.xch.ch2)")
+    level = run.vdd / 2
+    both = m.both_high_time(t, ch1, ch2, level)
+    if both > 0:
+        raise BenchError(f"channel: ch1 and ch2 high together for {both * 1e9:.3g} ns")
+    toff = run.param("toff")
+    # EN falls in a PHI2 phase: ch1 may rise only after PHI2 has fallen
+    late = m.gap_after(t, run.col(d, "(phi2)"), ch1, level, toff)
+    if late <= 0:
+        raise BenchError(f"channel: after EN fell, ch1 rose {-late * 1e9:.3g} ns before PHI2 fell")
+    out = _powered(run, d={k: v[t <= run.param("tend")] for k, v in d.items()})
+    out["ch1_after_phi2_ns"] = late * 1e9
+    out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
+    return out
 
 
 def recover(run: Run):
@@ -331,11 +346,13 @@ def recover(run: Run):
     return out
 
 
-def _powered(run: Run, must_work=True):
+def _powered(run: Run, must_work=True, d=None):
     """Gain, supply current and time to a working channel of a run that starts far from its
     operating point (power-up, or a latch state). With must_work False, a channel that never
-    follows its input still gets its gain figure (which then fails its row) and follows = 0."""
-    d = run.data("tran.txt")
+    follows its input still gets its gain figure (which then fails its row) and follows = 0.
+    d: the run's data up to the end of the gain window (default: the whole tran.txt)."""
+    if d is None:
+        d = run.data("tran.txt")
     t, v = d["time"], _diff(d, run)
     fin, vid = run.param("fin"), run.param("vid")
     # three 300 Hz periods are 10 ms: whole chop periods too

@@ -31,3 +31,12 @@ def test_ripple_lists_every_kit_cell_of_the_logic():
 def test_ripple_lists_the_analog_cells_its_decks_need():
     listed = {c for c in _ripple_cells() if not c.startswith("sky130_fd_sc_hd__")}
     assert listed == set(ripple.NEED)
+
+
+def test_model_lists_the_same_cells_as_ripple():
+    # bench/model.py runs the same transistor trim as bench/ripple.py, plus decks of the analog
+    # blocks and lfp_chan_open (its loop block run), so it needs the same cells
+    cfg = tomllib.loads((ROOT / "signoff" / "lfp.toml").read_text())
+    benches = [b for b in cfg["bench"] if b["name"] == "model"]
+    assert len(benches) == 1, "signoff/lfp.toml must have one model bench"
+    assert sorted(benches[0]["cell"]) == sorted(_ripple_cells())
