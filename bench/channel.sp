@@ -3,9 +3,11 @@
 * peak, 300 Hz differential input. Gain over the last three 300 Hz periods (10 ms: whole chop
 * periods too, so the chop ripple cannot leak into the tone), supply current over
 * the last four chop periods, and the time from EN until the output follows the input
-* (lfp.post channel).
+* (lfp.post channel), all up to tend = 14 ms. Then EN falls at toff, in the middle of a PHI2 phase:
+* ch2 must fall and ch1 rise only after PHI2 has fallen; over the whole run ch1 and ch2 are never
+* high together (lfp_ctrl keeps the phases' gap at transistor level).
 .include ../cir/lfp_channel.spice
-.param vid=2m fin=300 ten=20u
+.param vid=2m fin=300 ten=20u tend=14m toff=14.18m
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 vcmi incm 0 pwl(0 0 10u 0.9)
 vsp sp incm dc 0 sin(0 {vid/2} {fin})
@@ -14,7 +16,7 @@ rsp sp inp 10k
 rsn sn inn 10k
 .include inc/clocks_chop.sp
 vdd vdd 0 pwl(0 0 10u {vdd})
-ven en_s 0 pwl(0 0 {ten+0n} {0.0*vdd} {ten+1n} {0.1*vdd} {ten+2n} {0.2*vdd} {ten+3n} {0.3*vdd} {ten+4n} {0.4*vdd} {ten+5n} {0.5*vdd} {ten+6n} {0.6*vdd} {ten+7n} {0.7*vdd} {ten+8n} {0.8*vdd} {ten+9n} {0.9*vdd} {ten+10n} {1.0*vdd})
+ven en_s 0 pwl(0 0 {ten+0n} {0.0*vdd} {ten+1n} {0.1*vdd} {ten+2n} {0.2*vdd} {ten+3n} {0.3*vdd} {ten+4n} {0.4*vdd} {ten+5n} {0.5*vdd} {ten+6n} {0.6*vdd} {ten+7n} {0.7*vdd} {ten+8n} {0.8*vdd} {ten+9n} {0.9*vdd} {ten+10n} {1.0*vdd} {toff+0n} {1.0*vdd} {toff+1n} {0.9*vdd} {toff+2n} {0.8*vdd} {toff+3n} {0.7*vdd} {toff+4n} {0.6*vdd} {toff+5n} {0.5*vdd} {toff+6n} {0.4*vdd} {toff+7n} {0.3*vdd} {toff+8n} {0.2*vdd} {toff+9n} {0.1*vdd} {toff+10n} {0.0*vdd})
 ren en_s en 1k
 vt trim_s 0 0
 rt0 trim_s trim0 1k
@@ -32,8 +34,8 @@ xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd)
-tran 1u 14m 0 5u uic
-wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd)
+save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2)
+tran 1u 14.3m 0 5u uic
+wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2)
 .endc
 .end

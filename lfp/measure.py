@@ -129,6 +129,32 @@ def edges(t, v, level, direction="fall"):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+# ---------------------------------------------------------------- drive timing
+
+def both_high_time(t, a, b, level):
+    """Time (s) during which a and b are both above `level`: the sum of the simulator's
+    intervals that start with both above it (chopper drives that must never overlap)."""
+    t, a = _series(t, a, "both_high_time")
+    _, b = _series(t, b, "both_high_time")
+    both = (a[:-1] > level) & (b[:-1] > level)
+    return float(np.sum(np.diff(t)[both]))
+
+
+def gap_after(t, first, second, level, t_from):
+    """After t_from: the time from the first fall of `first` to the first rise of `second`
+    that follows t_from (s); negative when `second` rises before `first` falls."""
+    t, first = _series(t, first, "gap_after")
+    _, second = _series(t, second, "gap_after")
+    fall = edges(t, first, level, "fall")
+    rise = edges(t, second, level, "rise")
+    fall, rise = fall[fall > t_from], rise[rise > t_from]
+    if fall.size == 0:
+        raise MeasureError("gap_after: the first signal does not fall after t_from")
+    if rise.size == 0:
+        raise MeasureError("gap_after: the second signal does not rise after t_from")
+    return float(rise[0] - fall[0])
+
+
 # ---------------------------------------------------------------- settling
 
 def settling(t, v, edge_times, tol=0.01, level_tol=0.02, tail=0.2, last=8):

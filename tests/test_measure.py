@@ -290,3 +290,42 @@ def test_whole_periods():
     assert m.whole_periods(1e-3, 1e6) == 1000
     with pytest.raises(m.MeasureError):
         m.whole_periods(6.67e-3, 300.0)
+
+
+# ---------------------------------------------------------------- drive timing
+
+def _drives(overlap):
+    """ch2 high 0-100 ns, ch1 high from 100 ns + 10 ns - overlap: 1 ns steps."""
+    t = np.arange(0, 300e-9, 1e-9)
+    ch2 = np.where(t < 100e-9, 1.8, 0.0)
+    ch1 = np.where(t >= 110e-9 - overlap, 1.8, 0.0)
+    return t, ch1, ch2
+
+
+def test_both_high_time_known_answer():
+    t, ch1, ch2 = _drives(30e-9)          # ch1 rises at 80 ns: 20 ns together
+    assert m.both_high_time(t, ch1, ch2, 0.9) == pytest.approx(20e-9, abs=1.5e-9)
+    t, ch1, ch2 = _drives(0.0)
+    assert m.both_high_time(t, ch1, ch2, 0.9) == 0.0
+    # symmetric in its two drives
+    t, ch1, ch2 = _drives(30e-9)
+    assert m.both_high_time(t, ch2, ch1, 0.9) == pytest.approx(m.both_high_time(t, ch1, ch2, 0.9))
+
+
+def test_gap_after_sign_and_size():
+    t, ch1, ch2 = _drives(0.0)            # ch2 falls at 100 ns, ch1 rises at 110 ns
+    assert m.gap_after(t, ch2, ch1, 0.9, 0.0) == pytest.approx(10e-9, abs=1e-9)
+    t, ch1, ch2 = _drives(30e-9)          # ch1 rises 20 ns before ch2 falls
+    assert m.gap_after(t, ch2, ch1, 0.9, 0.0) == pytest.approx(-20e-9, abs=1e-9)
+
+
+def test_drive_timing_bad_input_fails():
+    t, ch1, ch2 = _drives(0.0)
+    with pytest.raises(m.MeasureError, match="does not fall"):
+        m.gap_after(t, ch2, ch1, 0.9, 200e-9)
+    with pytest.raises(m.MeasureError, match="values"):
+        m.both_high_time(t, ch1[:-3], ch2, 0.9)
+    bad = ch1.copy()
+    bad[5] = np.nan
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.both_high_time(t, bad, ch2, 0.9)
