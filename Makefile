@@ -8,7 +8,10 @@
 #   make demo       the whole channel at tt, and a plot of its output (build/demo/channel_tt.png)
 #   make sim BENCH=gain CORNER=tt   one bench at one corner, while designing
 #   make tables     gm/ID tables swept in ngspice (build/tables/), and the OTA's first-cut sizes
-#   make plots      the datasheet's plots (doc/*.png) from the last signoff runs
+#   make plots      the datasheet's plots (doc/*.png) from the last signoff run of signoff/lfp.toml
+#   make area       the macro's area: the drawn core, the blocks not drawn estimated (lfp/area.py)
+#   make logic-sim  the logic's Icarus benches alone (bench/logic.py)
+#   make flow       lfp_ctrl through the OpenROAD flow alone (flow/run.py, build/flow/)
 #   make crossings  the shortest benches at the corners' crossings (outside CI; notes/crossings.md)
 #   make mismatch   the trim and ripple over 30 mismatch samples at tt, seed 2026, schematic core (outside CI;
 #                   build/mismatch/mismatch.md, notes/mismatch.md)
@@ -21,7 +24,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots crossings mismatch restore-off clean
+.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots area logic-sim flow crossings mismatch restore-off clean
 
 all: logic layout extracted
 
@@ -97,6 +100,15 @@ restore-off: all
 
 plots:
 	$(PYTHON) -m lfp.plots datasheet
+
+area:
+	$(PYTHON) -m lfp.area
+
+logic-sim:
+	$(PYTHON) bench/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -1,13 +1,15 @@
 * channel: the whole channel from power-up with every node at 0 V: VDD ramps in 10 us, the
 * electrode common mode with it, EN rises at 20 us, chopping from the first PHI1 fall, a 2 mV
-* peak, 300 Hz differential input. Gain over the last three 300 Hz periods (10 ms: whole chop
-* periods too, so the chop ripple cannot leak into the tone), supply current over
+* peak, 300 Hz differential input. Gain over the last 300 Hz period before tend (3.33 ms, 13.3
+* chop periods: the untrimmed chop ripple, a few mV at most, leaks into the tone's bin by under 5%
+* of its size, some 1e-4 of the 200 mV tone), supply current over
 * the last four chop periods, and the time from EN until the output follows the input
-* (lfp.post channel), all up to tend = 14 ms. Then EN falls at toff, in the middle of a PHI2 phase:
+* (lfp.post channel), all up to tend = 5 ms (the channel works from about 0.75 ms after EN at
+* tt). Then EN falls at toff, in the middle of a PHI2 phase:
 * ch2 must fall and ch1 rise only after PHI2 has fallen; over the whole run ch1 and ch2 are never
 * high together (lfp_ctrl keeps the phases' gap at transistor level).
 .include ../cir/lfp_channel.spice
-.param vid=2m fin=300 ten=20u tend=14m toff=14.18m
+.param vid=2m fin=300 ten=20u tend=5m toff=5.18m
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 vcmi incm 0 pwl(0 0 10u 0.9)
 vsp sp incm dc 0 sin(0 {vid/2} {fin})
@@ -35,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2)
-tran 1u 14.3m 0 5u uic
+tran 1u 5.3m 0 5u uic
 wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2)
 .endc
 .end

@@ -17,6 +17,7 @@ Prints the model's figures, ripple_agreement = |model - transistors| / max(25% o
 5 mV) for the trimmed peak-to-peak ripple at the transistors' code, and offset_uv (the residual
 input offset after trim, on the model). Exits non-zero when a run or a measurement fails.
 """
+import json
 import math
 import os
 import sys
@@ -119,6 +120,13 @@ def main():
             model.ModelError) as exc:
         print(f"model: no figure: {exc}", file=sys.stderr)
         return 1
+    # the parameters and the transistors' trim, for the datasheet's plots (make plots): a record
+    # of this run in its own folder, read by nothing else in the run
+    record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in vars(pm).items()}
+    record["transistor"] = {"code": result.code, "signed_ripple": {str(c): r for c, r in
+                                                                     result.measured.items()},
+                            "pp_0c": tr_pp[0], "pp_70c": tr_pp[70]}
+    (folder / "model_params.json").write_text(json.dumps(record, indent=1))
     print(f"ratio = {pm.ratio:.6g}")
     print(f"t_fc = {pm.t_fc:.6g}")
     print(f"f_t_khz = {pm.f_t / 1e3:.6g}")

@@ -6,7 +6,7 @@ $SIGNOFF_NETLIST set; each code and temperature is its own deck (bench/ripple_ru
 operating point, then the procedure's EN toggle and a 2 ms transient whose last 0.5 ms (two chop
 periods, after the restore window) is the capture: three or four codes at 27 C (lfp.trim.search),
 then the trimmed code at 0 and 70 C. Exits non-zero when a simulation or the trim
-fails.
+fails. Before the search, a DC test of the trim (dc_step): a dead or reversed DAC fails at once.
 """
 import os
 import sys
@@ -38,14 +38,42 @@ def capture(folder, code, temp):
     return trim.Capture(fs, vp - vn, 0.5 * (vp + vn), c["v(phi1)"][sel])
 
 
+DC_BENCH = Path(__file__).with_name("model_dc.sp")
+DC_CODE = 16
+
+
+def dc_step(folder):
+    """The trim DAC's step at DC (V of signed ripple a code, 27 C): the channel with its restore
+    path closed at codes 0 and +16 (bench/model_dc.sp, two operating points, no logic). A tester's
+    DC test of the trim before the search: a dead or reversed DAC fails here, in seconds, where
+    the search would need two transient captures to see it."""
+    r = {}
+    for code in (0, DC_CODE):
+        params = {k.lower(): v for k, v in trim.pins(code).items()}
+        d = deck.run(deck.build(DC_BENCH, params, temp=27, need=NEED), folder / f"dc_c{code:+d}", "run")
+        run = post.Run(d)
+        v = run.data("dc.txt")
+        r[code] = -float(run.col(v, "(op)")[0] - run.col(v, "(on)")[0])
+    step = (r[DC_CODE] - r[0]) / DC_CODE
+    ratio = step / EXPECTED_SLOPE
+    lo, hi = trim.Limits().slope_range
+    if not lo <= ratio <= hi:
+        raise trim.TrimError(f"DC test of the trim: {step * 1e6:.4g} uV/code between codes 0 and "
+                             f"{DC_CODE}, x{ratio:.3g} of the design's {EXPECTED_SLOPE * 1e6:.4g}: "
+                             f"outside x{lo}..x{hi} (a reversed or dead trim)")
+    return step
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ripple"))
     try:
+        step = dc_step(folder)
         result = trim.search(lambda code: capture(folder, code, 27), EXPECTED_SLOPE)
         pp = {temp: trim.ripple_pp(capture(folder, result.code, temp)) for temp in (0, 70)}
     except (trim.TrimError, deck.DeckError, measure.MeasureError, post.BenchError) as exc:
         print(f"ripple: no figure: {exc}", file=sys.stderr)
         return 1
+    print(f"dc_step_uv = {step * 1e6:.6g}")
     print(f"trim_code = {result.code}")
     print(f"trim_slope_uv = {result.slope * 1e6:.6g}")
     print(f"residue_uv = {result.ripple * 1e6:.6g}")

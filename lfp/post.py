@@ -327,7 +327,7 @@ def channel(run: Run):
     late = m.gap_after(t, run.col(d, "(phi2)"), ch1, level, toff)
     if late <= 0:
         raise BenchError(f"channel: after EN fell, ch1 rose {-late * 1e9:.3g} ns before PHI2 fell")
-    out = _powered(run, d={k: v[t <= run.param("tend")] for k, v in d.items()})
+    out = _powered(run, d={k: v[t <= run.param("tend")] for k, v in d.items()}, periods=1)
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out
@@ -346,17 +346,19 @@ def recover(run: Run):
     return out
 
 
-def _powered(run: Run, must_work=True, d=None):
+def _powered(run: Run, must_work=True, d=None, periods=3):
     """Gain, supply current and time to a working channel of a run that starts far from its
     operating point (power-up, or a latch state). With must_work False, a channel that never
     follows its input still gets its gain figure (which then fails its row) and follows = 0.
-    d: the run's data up to the end of the gain window (default: the whole tran.txt)."""
+    d: the run's data up to the end of the gain window (default: the whole tran.txt); periods:
+    the input tone's periods that the gain is taken over."""
     if d is None:
         d = run.data("tran.txt")
     t, v = d["time"], _diff(d, run)
     fin, vid = run.param("fin"), run.param("vid")
-    # three 300 Hz periods are 10 ms: whole chop periods too
-    g_db = m.gain_db(t, v, vid, fin, periods=3)
+    # the last `periods` periods of the input tone (three 300 Hz periods are 10 ms: whole chop
+    # periods too)
+    g_db = m.gain_db(t, v, vid, fin, periods=periods)
     tchop = run.param("tchop")
     idd = -m.period_mean(t, run.col(d, "i(vdd)"), tchop, periods=4)
     vin = run.col(d, "(sp)") - run.col(d, "(sn)")

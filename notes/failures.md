@@ -251,3 +251,22 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   With the path held open the capture reads -2.2816 mV. A static .op offset is compared with a
   transient only from an .op converged that tightly, or from a settled transient, and a bench
   measures only after a restore window.
+
+## CI over its two hours (2026-12-25)
+
+- **The whole CI run on the extracted core did not finish in 7200 s.** Cause, found by timing one
+  0.5 ms stretch of bench settle with ngspice's `rusage` (tt, 2026-12-25): a channel transient cost
+  about 58 s a millisecond where the schematic CI of 2026-12-24 took about 9. Most of it was not the
+  extraction (the merged and the schematic netlists ran alike; Magic's unmerged fingers cost about a
+  quarter more) but lfp_ctrl, which the restore windows had grown to 16 flops: 1012 of the channel's
+  1368 transistors, each evaluated at every Newton iteration, and chop edges of about 90 time points
+  each (1300 of 2150 points a millisecond came from the edges). Fixes, each checked against the
+  figures it could move (notes/runtime.md): the complement outputs that no block used taken out of
+  lfp_ctrl (72 cells, about 720 transistors); the core's parallel fingers merged into m=N mult=N
+  instances with every wiring capacitance kept (make extracted); max step 5 us where the output is
+  smooth between edges; PHI2's edges as plain ramps; the gain bench over one 100 Hz period and the
+  channel bench over one 300 Hz period; the trim search in three or four captures; a DC test of the
+  trim before the search, so a dead or reversed DAC fails in seconds. Tried and dropped: ngspice's
+  device bypass (`bypass=1`, 15% faster, but the differential output moved by 0.2-0.5 mV), KLU
+  (slower on these decks, and it breaks .noise), reltol = 1e-3 (16% faster, 1.4 uV off on a ripple
+  capture; the sign-off's tolerance stays).
