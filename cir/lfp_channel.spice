@@ -16,11 +16,14 @@
 
 .subckt lfp_chan_open vdd vss inp inn outp outn phi1 phi2 en_pin trim0 trim1 trim2 trim3 trim4
 + trim5 op on opx onx
+* the analog blocks first: ngspice draws each device's mismatch in the order it expands them, so
+* with the analog blocks ahead of the logic a deck of lfp_chan_analog alone (bench model's block
+* runs) draws the same mismatch for them as the whole channel at the same seed
+xana vdd vss inp inn outp outn op on opx onx gp gn ch1 ch1b ch2 ch2b en enb t0 t1 t2 t3 t4 sgn
++ sgnb rst det lfp_chan_analog
 * logic: synthesised lfp_ctrl (kit standard cells): chop drives, enable, trim bits
 xctrl vdd vss en_pin phi1 phi2 trim0 trim1 trim2 trim3 trim4 trim5 det ch1 ch1b ch2 ch2b en enb
 + t0 t1 t2 t3 t4 sgn sgnb rst lfp_ctrl
-xana vdd vss inp inn outp outn op on opx onx gp gn ch1 ch1b ch2 ch2b en enb t0 t1 t2 t3 t4 sgn
-+ sgnb rst det lfp_chan_analog
 .ends lfp_chan_open
 
 * lfp_chan_analog: the channel's analog blocks and their estimated wiring, without the logic; the
