@@ -16,6 +16,7 @@
 #   make mismatch   the trim and ripple over 30 mismatch samples at tt, seed 2026, schematic core (outside CI;
 #                   build/mismatch/mismatch.md, notes/mismatch.md)
 #   make restore-off the restore path's off-state leakage at ff 70 C (outside CI; notes/restore.md)
+#   make zin        the channel's input impedance at 300 Hz at tt (outside CI; for the datasheet)
 #   make clean
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -24,7 +25,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots area logic-sim flow crossings mismatch restore-off clean
+.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots area logic-sim flow crossings mismatch restore-off zin clean
 
 all: logic layout extracted
 
@@ -97,6 +98,9 @@ mismatch: all
 
 restore-off: all
 	signoff sim runs/lfp_runs.toml restore_off --corner ff -j 1 --out build/restore_off
+
+zin: all
+	signoff sim runs/lfp_runs.toml zin --corner tt -j 1 --out build/zin
 
 plots:
 	$(PYTHON) -m lfp.plots datasheet

@@ -84,6 +84,26 @@ def tone(t, v, freq, periods=1, points_per_period=2000):
     return 2.0 * np.mean(vu * np.exp(-2j * np.pi * freq * tu))
 
 
+def tone_native(t, v, freq, periods=1):
+    """Complex peak amplitude of `freq` in v(t) over the last `periods` whole periods, by the
+    trapezoidal integral on the simulator's own points (no resampling): for records with pulses
+    much shorter than a period, such as the current a switched capacitor draws at each chop
+    edge, which a uniform resampling would miss or alias."""
+    t, v = _series(t, v, "tone_native")
+    if not (freq > 0 and math.isfinite(freq)):
+        raise MeasureError(f"tone_native: frequency {freq!r} is not positive")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError("tone_native: periods must be a whole number >= 1")
+    span = periods / freq
+    t0 = _window(t, span, "tone_native")
+    v0 = float(np.interp(t0, t, v))
+    sel = t > t0
+    tt = np.concatenate([[t0], t[sel]])
+    vv = np.concatenate([[v0], v[sel]])
+    y = vv * np.exp(-2j * np.pi * freq * tt)
+    return 2.0 / span * complex(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(tt)))
+
+
 def gain_db(t, vout, vin_amplitude, freq, periods=1):
     """20 log10 of the output amplitude at `freq` over the input's peak amplitude."""
     if not vin_amplitude > 0:

@@ -124,6 +124,24 @@ def gain(run: Run):
     return {"gain_db": g}
 
 
+def zin(run: Run):
+    """Differential input impedance at the input tone (bench zin, outside CI)."""
+    run.check_op(1, 0, 1)
+    d = run.data("tran.txt")
+    t, f = d["time"], run.param("fin")
+    # the input and its current hold 100 ns pulses at every chop edge (Cin's bottom plates
+    # swapped between the legs through 10 kOhm): integrate on the simulator's own points
+    vin = m.tone_native(t, run.col(d, "(inp)") - run.col(d, "(inn)"), f)
+    ip = (run.col(d, "(sp)") - run.col(d, "(inp)")) / RSOURCE
+    i_n = (run.col(d, "(sn)") - run.col(d, "(inn)")) / RSOURCE
+    idiff = m.tone_native(t, 0.5 * (ip - i_n), f)
+    if abs(idiff) == 0:
+        raise BenchError("zin: no input current at the tone")
+    z = vin / idiff
+    return {"zin_mohm": abs(z) / 1e6, "zin_deg": math.degrees(math.atan2(z.imag, z.real)),
+            "cin_equiv_pf": 1e12 / (2 * math.pi * f * abs(z) / 2)}
+
+
 def settle(run: Run):
     run.check_op(1, 0, 1)
     d = run.data("tran.txt")
@@ -205,6 +223,7 @@ def _loops(run: Run):
     return out
 
 
+RSOURCE = 10e3           # ohm: the bench's source resistance per leg (bench/inc/source.sp)
 NOISE_OP_MAX = 5e-3       # V: the noise bench's operating points against its settling transient
 # the OTA's inputs, outputs and stage-1 outputs, as the ends of their column names in the files
 # (v(xdut.xch.gp), v(xdut.op), v(xdut.xch.xcore.x1p), ...)
@@ -436,7 +455,8 @@ def startup(run: Run):
 
 BENCHES = {"gain": gain, "settle": settle, "loop": loop, "core_loop": core_loop,
            "loop_rst": loop_rst, "noise": noise, "psrr": psrr, "psrr_hf": psrr_hf,
-           "channel": channel, "recover": recover, "startup": startup, "trimstep": trimstep}
+           "channel": channel, "recover": recover, "startup": startup, "trimstep": trimstep,
+           "zin": zin}
 
 
 def main(argv=None):

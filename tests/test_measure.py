@@ -329,3 +329,46 @@ def test_drive_timing_bad_input_fails():
     bad[5] = np.nan
     with pytest.raises(m.MeasureError, match="NaN"):
         m.both_high_time(t, bad, ch2, 0.9)
+
+
+# ---------------------------------------------------------------- tone on the native grid
+
+def _pulses(area, width=100e-9, f_edges=8000.0, span=10e-3):
+    """Narrow rectangular pulses of the given area at every 1/f_edges, on a grid fine only at
+    the pulses (as ngspice's steps are at chop edges); alternate signs follow cos(2 pi 300 t)."""
+    edges = np.arange(0.0, span, 1.0 / f_edges) + 20e-6
+    t = [0.0]
+    for e in edges:
+        t += [e - 1e-9, e, e + width, e + width + 1e-9, e + 30e-6]
+    t.append(span)
+    t = np.unique(np.array(t))
+    v = np.zeros_like(t)
+    for e in edges:
+        on = (t >= e) & (t <= e + width)
+        v[on] = area / width * math.cos(2 * math.pi * 300.0 * e)
+    return t, v
+
+
+def test_tone_native_known_answer_for_pulses():
+    # pulses of area A sampled from cos(2 pi 300 t) at 8 kHz: the 300 Hz line is A * 8000
+    t, v = _pulses(1e-9)
+    a = m.tone_native(t, v, 300.0, periods=3)
+    assert abs(a) == pytest.approx(1e-9 * 8000, rel=0.02)
+    # resampling at 2000 points a period reads the pulses wrong by far
+    assert abs(m.tone(t, v, 300.0, periods=3) - a) > 0.5 * abs(a)
+
+
+def test_tone_native_sine_and_sign():
+    t = np.sort(np.concatenate([np.linspace(0, 0.01, 997), np.random.default_rng(3).uniform(0, 0.01, 500)]))
+    a = m.tone_native(t, 2e-3 * np.sin(2 * math.pi * 300 * t), 300.0, periods=3)
+    assert abs(a) == pytest.approx(2e-3, rel=1e-3)
+    b = m.tone_native(t, -2e-3 * np.sin(2 * math.pi * 300 * t), 300.0, periods=3)
+    assert b == pytest.approx(-a, rel=1e-9)
+
+
+def test_tone_native_bad_input_fails():
+    t = np.linspace(0, 1e-3, 100)
+    with pytest.raises(m.MeasureError):
+        m.tone_native(t, np.sin(t), 300.0)          # shorter than one period
+    with pytest.raises(m.MeasureError, match="positive"):
+        m.tone_native(t, np.sin(t), -1.0)

@@ -1,59 +1,54 @@
 # Bench wall times
 
-## On the extracted core (2026-12-25)
+## What a channel transient costs (2026-12-25)
 
-Since the channel's sign-off runs on the extracted core (536 devices: every finger of the drawn
-core is its own device, where the schematic writes `m=N mult=N` instances, about 100), a transient
-of one channel takes about 1 minute of simulation per millisecond alone on this machine (8 cores),
-against about 18 s on the schematic, and 3-5 minutes under load (eight to eleven ngspice runs at
-once). Times read off the run folders of `.ci/run` in a fresh clone (started 2026-12-25 04:02,
-`signoff run signoff/lfp.toml`, one ngspice thread a run, eight at once, other runs sharing the
-machine):
+Every transient bench simulates the whole channel: the analog blocks (the extracted core, 235
+instances once its parallel fingers are merged, and the schematic blocks around it) and lfp_ctrl at
+transistor level, about 720 transistors of kit cells. Timed with ngspice's `rusage all` on decks
+that signoff built, one ngspice thread each, with three to five other runs on the machine's eight
+cores:
 
-| bench | runs | one run under CI's load | what it simulates |
-|---|---|---|---|
-| noise | 6 | 4-8 s | .op, .noise, .ac and a 1 ms settling transient, no logic |
-| loop | 6 | 36-127 s | .op and four .ac sweeps |
-| settle | 6 | 17-22 min | 4.3 ms |
-| gain | 3 | over 30 min (22 ms) | not finished when this was written |
-
-Runs alone (`signoff sim signoff/lfp.toml BENCH --corner C -j 1`, other runs sharing the machine):
-trimstep (three channels, 4.5 ms) about 50 minutes at each corner; one ripple sample (seven 2 ms
-captures) 15-30 minutes; loop_rst about 2 minutes.
-
-A whole CI run therefore takes hours, far over the 30 minutes aimed at: the transient benches'
-work is about 875 channel-milliseconds (ripple 24 samples x 7 captures x 2 ms, psrr 24 x 12 ms,
-gain 3 x 22 ms, channel and recover 3 x 14 ms each, trimstep 3 x 3 channels x 4.5 ms, settle 6 x
-4.3 ms, start-up and psrr_hf). signoff/lfp.toml sets patience = 4 and minutes on the long benches
-so that no run meets a time-out. Not tried yet: a faster solver (ngspice's KLU reached a 3-channel
-operating point in under two minutes where the default solver stepped gmin for several, and its
-transient ran at about 5 minutes a millisecond of three channels under load, against about 11 for
-the default solver in another run under a like load: not a clean comparison; it breaks .noise), and merging the drawn
-core's parallel fingers in the netlist that the benches simulate.
-
-The run of .ci/run started at 04:02 had not finished when the session ended (it ran with the
-default 30-minute time-out, before the minutes and patience settings; its gain runs were still
-going at 35 minutes); its figures so far are in the README.
-
-## On the schematic (2026-12-24)
-
-From the whole run `signoff run signoff/lfp.toml` of 2026-12-24 on this machine (8 cores, one
-ngspice thread a run), read off the times of each run folder's first and last files under
-build/signoff/lfp/spec/. Schematic netlists (no extraction yet). "runs" counts corners, temperatures
-and mismatch samples.
-
-| bench | runs | tt run (s) | longest run (s) | what it simulates |
+| deck (tt, 27 C) | simulated | time points | analysis time | note |
 |---|---|---|---|---|
-| loop | 6 | 5 | 6 | .op and four .ac sweeps (Tian, DM and CM) |
-| noise | 6 | 17 | 17 | .op, .noise and .ac |
-| startup | 3 | 47 | 69 | four channels, 1.3 ms |
-| settle | 6 | 57 | 68 | 3.3 ms, 0.2 us max step |
-| channel | 3 | 105 | 122 | 14 ms from power-up |
-| psrr | 24 | 107 | 118 | 12 ms, mismatch samples |
-| ripple | 24 | 116 | 116 | trim search: about 6 runs of 1.05 ms each |
-| recover | 3 | 125 | 125 | 14 ms |
-| psrr_hf | 3 | 175 | 196 | 1.5 ms at 25 ns max step |
-| gain | 3 | 187 | 198 | 22 ms |
+| settle, schematic core, old lfp_ctrl (1012 transistors) | 0.5 ms, max step 0.2 us | 3423 | 82 s | |
+| the same, Magic's extraction unmerged | 0.5 ms | 3439 | 103 s | |
+| the same, extraction merged (m=N mult=N) | 0.5 ms | 3438 | 80 s | |
+| the same, merged, KLU solver | 1 ms, max step 2 us | - | over 4 min (stopped) | slower, and breaks .noise |
+| the same, merged, `bypass=1` | 1 ms, max step 2 us | 2422 | 49 s against 58 s | output off by 0.2-0.5 mV: not used |
+| ripple capture, code 0, sample 1, max step 0.5 us | 2 ms | - | 155 s (8 runs at once) | signed ripple -613.354 uV, 1.2446 mVpp |
+| the same, max step 2 us | 2 ms | 4544 | 89 s | -613.357 uV, 1.2448 mVpp |
+| the same, max step 5 us | 2 ms | 3987 | 76 s | -613.352 uV, 1.2450 mVpp |
+| the same, 5 us, reltol 1e-3 | 2 ms | 2745 | 64 s | -611.942 uV: not used |
+| the same, 5 us, PHI2 as plain ramps | 2 ms | 3472 | 87 s (more load) | -613.584 uV, 1.2458 mVpp |
+| psrr, sample 1, max step 5 us | 12 ms | 22698 | 442 s | 100.54 / 99.54 dB, gain 39.803 dB |
+| psrr, sample 1, max step 2 us (signoff sim) | 12 ms | - | - | 100.50 / 99.54 dB, gain 39.803 dB |
 
-The spec check of that run took 974 s in all; the planted fault (loop at every corner) 8 s.
-A whole CI run (.ci/run in a fresh clone with an empty HOME, 2026-12-24) took 1019 s.
+About two thirds of each time point's cost is the devices' evaluation, and about two thirds of the
+time points fall in the 10 ns chop edges (about 90 each, 16 edges a millisecond): the logic's
+switching and the 1 ns PWL segments that keep lfp_ctrl's flops from racing (notes/failures.md).
+
+## What the sign-off runs
+
+Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI over its two hours):
+
+| bench | runs | each |
+|---|---|---|
+| ripple | 24 (8 seeds x 3 corners) | a DC test of the trim (two .op, seconds), then three or four 2 ms captures at 27 C and the trimmed code at 0 and 70 C |
+| psrr | 24 | 12 ms |
+| model | 4 (tt) | block runs (.op, .ac, .noise: under a minute), then the trim as bench ripple runs it |
+| gain | 3 | 12 ms |
+| channel | 3 | 5.3 ms from power-up |
+| recover | 3 | 14 ms |
+| settle | 6 | 4.3 ms at max step 0.2 us |
+| trimstep | 3 | three channels for 4.5 ms |
+| psrr_hf | 3 | 1.5 ms at max step 25 ns |
+| startup | 3 | four channels for 1.3 ms |
+| loop, noise, loop_rst | 6, 6, 3 | AC, noise and operating points, seconds to a minute |
+| logic, flow | 1, 1 | Icarus (seconds); OpenROAD on sky130hd (about 1.5 minutes) |
+| faults | 4 in lfp.toml | load split (loop, every corner), logic (Icarus), Cfb (channel, every corner), trim sign (ripple's DC test, every sample) |
+
+## Whole CI runs
+
+- 2026-12-24, schematic core, before the restore path: `.ci/run` in a fresh clone, 1019 s.
+- 2026-12-25 (previous session): on the extracted core with the 16-flop lfp_ctrl, not finished in
+  the two hours that CI allows.
