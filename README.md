@@ -9,8 +9,11 @@ Every analog block is on transistors; the core (OTA, CMFB, trim DAC, output chop
 (layout/, gdstk), checked by DRC and LVS and extracted back into the channel, so every row of the
 channel runs on the extracted core; the blocks around it (input capacitors, choppers,
 pseudo-resistors, restore path, bias) are schematic with junction areas. The logic is synthesised to
-kit standard cells and simulated at transistor level. The Python model, the logic's own benches and
-OpenROAD flow, and the datasheet are not built yet (see [Open items](#open-items)).
+kit standard cells and simulated at transistor level in every channel bench; it has its own Icarus
+benches (a self-checking bench against a reference model, and a reset test) and goes through the
+kit's stock OpenROAD flow. A Python model (lfp/model.py) takes its parameters from block runs of
+each corner and sample and is compared with the transistors on the trimmed ripple. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -121,26 +124,36 @@ with its reason; the present state is OPEN.
 ## Build and test
 
 ```
-make            # the logic (Yosys synthesis to sky130_fd_sc_hd, its transistor netlist) and the core's GDS
+make            # the logic (Yosys synthesis to sky130_fd_sc_hd, its transistor netlist), the core's GDS,
+                # and the core's extracted netlist with merged fingers (make extracted)
 make test       # the test command: build, pytest, then signoff run on each configuration in signoff/
 make demo       # the channel at tt, and build/demo/channel_tt.png
 make sim BENCH=noise CORNER=tt   # one bench at one corner while designing
+make plots      # the datasheet's curves (doc/*.png) from the last signoff run of signoff/lfp.toml
+make area       # the macro's area: the drawn core, the blocks not drawn estimated
+make logic-sim  # the logic's Icarus benches alone
+make flow       # lfp_ctrl through the OpenROAD flow alone (build/flow/)
 make layout-png # doc/lfp_core_layout.png from the GDS
 make tables     # gm/ID tables swept in ngspice, and the OTA's first-cut sizes
 make crossings  # outside CI: the shortest benches at the corners' crossings (notes/crossings.md)
 make mismatch   # outside CI: the trim over 30 mismatch samples at tt (notes/mismatch.md)
 make restore-off  # outside CI: the restore path's off-state leakage at ff 70 C (notes/restore.md)
+make zin        # outside CI: the channel's input impedance at 300 Hz at tt (the datasheet)
+python3 -m lfp.trim CAPTURE...   # the trim procedure on capture files, as a tester runs it
 ```
 
 CI runs `.ci/run`, which installs the pinned Python packages (requirements.txt) and any missing Debian
-packages, checks that ngspice, Yosys, Magic, Netgen, KLayout, signoff and the kit are there, and runs
-`make test`, which builds the GDS from source.
+packages, checks that ngspice, Yosys, Magic, Netgen, KLayout, Icarus, signoff, the kit and the
+OpenROAD flow are there, and runs `make test`, which builds the GDS from source.
 
 Layout of the repository: cir/ (one hand-written SPICE block a file), rtl/ (logic and its synthesis),
-bench/ (plain ngspice decks; bench/ripple.py is the command bench that runs the trim procedure),
-lfp/ (measurements, trim procedure, deck building, sizing, plots), tests/ (pytest; self-made inputs in
-tests/cases/, planted faults in tests/faults/), signoff/ (configuration, lock copy, pending list),
-notes/ (design failures, bench wall times), doc/ (design review cases, plots).
+bench/ (plain ngspice decks; the command benches bench/ripple.py (the trim procedure), bench/model.py
+(the model against the transistors) and bench/logic.py (the Icarus benches in bench/logic/)), flow/
+(the OpenROAD flow of lfp_ctrl), layout/ (the drawn core, gdstk), lfp/ (measurements, model, trim
+procedure, deck building, area, sizing, plots), tests/ (pytest; self-made inputs in tests/cases/,
+planted faults in tests/faults/), signoff/ (configuration, lock copy, pending list), runs/ (benches
+outside CI), notes/ (design failures, bench wall times), doc/ (datasheet, design review cases,
+plots).
 
 ## Design review
 
@@ -151,13 +164,13 @@ Each finding of the design review's first round and the test or run that covers 
 | R1 | no defined chopper and logic state at the operating point | rtl/lfp_ctrl.sv (idle and reset are the straight phase, enable straight from EN); pseudo-resistors from op/on with no switch in the DC path (cir/lfp_channel.spice); every deck writes its .op and lfp.post checks ch1 high, ch2 low, en high, or gives no figure; loop and noise hold PHI1 at VDD |
 | R2 | the settling bench stored its DC input on Cin | bench/settle.sp (0 V at .op, a 2 mV step mid-phase, edges judged 1 ms later against neighbouring half periods); tests/test_measure.py::test_settling_refuses_an_alternating_output |
 | R3 | no gain budget | rows gain and function at every corner; the loop bench prints the loop crossover (151 kHz at ss, over the 120 kHz budget) |
-| R4 | the CM loop did not fit the stage-2 current | row cm_pm at every corner and 0/70 C; planted fault tests/faults/cmfb_load_split.patch (CMFB half of the loads at 3/4), caught by cm_pm at every corner |
+| R4 | the CM loop did not fit the stage-2 current | row cm_pm at every corner and 0/70 C; planted fault tests/faults/cmfb_load_split.patch (the load split turned round in the schematic and the drawn core: the CMFB half at about 3/4), caught by cm_pm at every corner |
 | R5 | the CM loop could not be probed after extraction | lfp_core keeps op/on and opx/onx as ports; lfp_chan_open exposes them; bench/loop.sp probes DM and CM there |
 | R6 | noise referred by the wrong gain | lfp.measure.fold_noise refers by Gch from the same run's .ac; tests/test_measure.py::test_fold_noise_refers_by_the_chopped_gain_not_the_static; Rp >= 1e11 ohm at ff 70 C from the pseudo-resistor's block runs (cir/lfp_pseudor.spice), not yet a project bench |
 | R7 | the start-up figure passed a dead bias | bench/startup.sp (t0 at VDD 95% or EN at VDD/2, reference from the enabled .op); lfp.measure.start_time fails below 90%; tests/test_measure.py::test_start_time_refuses_a_bias_that_never_starts |
 | R8 | the ripple row could not fail | lfp.trim checks chop period and duty, whole periods, common mode and the slope's sign and size; tests/test_trim.py (flat, dead and sign-swapped captures must fail); bench/ripple.py runs that procedure |
 | R9 | power-up re-biases only through the pseudo-resistors | bench/channel.sp from all nodes at 0 V at every corner (rows function_tt, function), with the time from EN to a working channel |
-| R10 | CI time | psrr as one run per seed with both supply tones and a gain tone; trim search linear in the signed residue; the fault aimed at the loop bench; notes/runtime.md |
+| R10 | CI time | psrr as one run per seed with both supply tones and a gain tone; trim search in three or four captures after a DC test of the trim; faults aimed at short benches; the core's parallel fingers merged in the netlist that the benches simulate; notes/runtime.md |
 
 The second review (the first cut on the schematic) and the review of the plan for drawing the core,
 and what answers each finding (doc/design_review.rst holds the second round's first two cases as
@@ -173,7 +186,9 @@ they were found):
 | S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
 | P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
 | P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |
-| P4 | command benches would keep simulating the schematic core | bench/ripple.py lists lfp_core in `cell`; lfp.deck fails when the netlist lacks a needed cell (tests/test_deck.py::test_build_fails_when_the_netlist_lacks_a_needed_cell); tests/test_config.py |
+| P4 | command benches would keep simulating the schematic core | bench/ripple.py and bench/model.py list lfp_core in `cell`; lfp.deck fails when the netlist lacks a needed cell (tests/test_deck.py::test_build_fails_when_the_netlist_lacks_a_needed_cell); tests/test_config.py |
+| P5 | a model-moving fault in the trim step cannot be caught | planted fault tests/faults/cfb_two_units.patch (Cfb as two units): row function fails at every corner, and bench model's ratio Cin/Cfb, read from its static block run, falls from 98.8 to 49.7 (a trial of that block run at tt); the trim fault is a separate one (tests/faults/trim_sign_swapped.patch, caught by the ripple bench's DC test of the trim) |
+| P6 | EN falling during PHI2 leaves no non-overlap gap | rtl/lfp_ctrl.sv: ch1 = PHI1 \| (~run & ~PHI2), so ch1 rises only after PHI2 falls; bench/logic/lfp_ctrl_tb.sv drives EN falling and rising in each part of the chop period and checks the gap (it found the old drive's miss); bench channel lets EN fall in a PHI2 phase at transistor level and fails if ch1 and ch2 are ever high together or ch1 rises before PHI2 falls; planted logic fault tests/faults/logic_unsynchronised_ch2.patch |
 
 
 ## Open items
