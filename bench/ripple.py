@@ -3,9 +3,9 @@
 
 A command bench: signoff runs it once for each corner and mismatch sample with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST set; each code and temperature is its own deck (bench/ripple_run.sp), its own
-operating point, then the procedure's EN toggle and a 2 ms transient whose last 0.5 ms (two chop
-periods, after the restore window) is the capture: three or four codes at 27 C (lfp.trim.search),
-then the trimmed code at 0 and 70 C. Exits non-zero when a simulation or the trim
+operating point, then the procedure's EN toggle and a 1.8 ms transient whose last 0.5 ms (two
+chop periods, after the restore window) is the capture: two to four codes at 27 C
+(lfp.trim.search), then the trimmed code at 0 and 70 C. Exits non-zero when a simulation or the trim
 fails. Before the search, a DC test of the trim (dc_step): a dead or reversed DAC fails at once.
 """
 import os

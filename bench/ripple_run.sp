@@ -2,18 +2,18 @@
 * through lfp.deck with trim0..trim5 set): input shorted through the 10 kOhm sources, chopping
 * from t = 0, 10 pF loads. Each code and temperature has its own operating point; then the
 * procedure's step after a code change: EN low from ten0 to ten1, which starts lfp_ctrl's restore
-* window again (run rises two PHI1 periods after EN, the restore path closes in the PHI2 phases
-* of the next three periods, until 1.25 ms). Each deck starts at its own code's operating point, so
-* no code change happens within it (the longer window after a code change, and how close the
+* window again (run rises on the second PHI1 rise after EN, at 300 us with this bench's short
+* first chop period (inc/clocks_chop_early.sp); the restore path closes in the PHI2 phases of the
+* next three periods, until 1.05 ms). Each deck starts at its own code's operating point, so no
+* code change happens within it (the longer window after a code change, and how close the
 * procedure's capture comes to this one, is bench trimstep's). The capture is the differential
 * output, its common mode and PHI1 from tcap on (after the restore has let go), resampled at 5 MHz.
-* tcap lies just before the PHI1 rise at 1.5 ms, so the capture holds the rises at 1.5, 1.75 and
-* 2.0 ms: two whole chop periods (from 1.5 ms exactly, PHI1 is already high and the first rise is
-* missed).
+* tcap lies just before the PHI1 rise at 1.30 ms, so the capture holds the rises at 1.30, 1.55
+* and 1.80 ms: two whole chop periods, 0.24 ms after the window as before.
 .include ../cir/lfp_channel.spice
-.param vid=0 fin=100 ten0=20u ten1=30u tcap=1.49m
+.param vid=0 fin=100 ten0=20u ten1=30u tcap=1.29m
 .include inc/source.sp
-.include inc/clocks_chop.sp
+.include inc/clocks_chop_early.sp
 .include inc/en_toggle.sp
 ren en_s en 1k
 .include inc/trim_pins.sp
@@ -31,7 +31,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1)
-tran 0.2u 2.0m 0 5u
+tran 0.2u 1.8m 0 5u
 linearize v(outp) v(outn) v(phi1)
 wrdata capture.txt v(outp) v(outn) v(phi1)
 .endc

@@ -10,9 +10,9 @@ chop periods, is the signed ripple r(c), which the trim moves linearly with the 
 
 The procedure measures r at code 0, then at the code that the expected slope points to (or at
 +-8 where that lies within 4 codes of 0, too close for a slope), finds the slope and the zero from
-the two, measures the zero's nearest code and the neighbour on the zero's side of it; the code
-with the smallest |r| among them wins. Three or four captures in all, each a wait of 13 chop
-periods on a tester. It refuses a capture whose chop
+the two, measures the zero's nearest code and, unless that code's residue is under a quarter of
+a code, the neighbour on the zero's side of it; the code with the smallest |r| among them wins.
+Two to four captures in all, each a wait of 13 chop periods on a tester. It refuses a capture whose chop
 reference has the wrong period or duty, that holds fewer than two whole chop periods, whose
 output common mode is off, that is still decaying (the tester did not wait long enough after
 the last code change), or whose slope has the wrong sign or lies outside x0.5..x2 of the
@@ -39,6 +39,9 @@ CODE_MIN, CODE_MAX = -31, 31
 # OTA input, about 0.1 mV at tt (ILSB 20 nA / gm1 0.19 mS), with unity DC gain from the OTA's
 # input offset to op - on; positive: a positive code raises the signed ripple.
 DESIGN_SLOPE = 0.1e-3
+# the search skips the neighbour of the computed code when that code's residue is under this
+# fraction of the measured slope
+NEIGHBOUR_SKIP = 0.25
 
 # lfp_ctrl's restore window after a code change while chopping runs (RESTORE_LONG in
 # rtl/lfp_ctrl.sv): the path closes in the PHI2 phases of 12 chop periods, counted from the first
@@ -219,9 +222,11 @@ def search(measure: Callable[[int], Capture], expected_slope: float,
         raise TrimError(f"the offset needs code {zero:.1f}, outside the trim range")
     centre = clip(np.round(zero))
     rc = at(centre)
-    # the zero lies below the centre where the centre's residue has the slope's sign
+    # the zero lies below the centre where the centre's residue has the slope's sign; the
+    # neighbour there is measured unless the centre's residue is under a quarter of a code,
+    # where a neighbour could win only by a step error (DNL) of over half a code
     side = centre - 1 if rc / slope > 0 else centre + 1
-    if CODE_MIN <= side <= CODE_MAX:
+    if CODE_MIN <= side <= CODE_MAX and abs(rc) >= NEIGHBOUR_SKIP * abs(slope):
         at(side)
     best = min((c for c in got if abs(c - centre) <= 1), key=lambda c: (abs(got[c]), abs(c)))
     return Result(code=best, ripple=got[best], slope=slope, zero=zero, measured=dict(got))

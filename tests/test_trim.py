@@ -162,3 +162,13 @@ def test_search_bad_arguments_fail():
         trim.search(channel(1e-3), LSB, fallback=1)
     with pytest.raises(trim.TrimError, match="start code"):
         trim.search(channel(1e-3), LSB, start=40)
+
+
+def test_search_skips_the_neighbour_of_a_clear_zero():
+    # the zero at 10.1 codes: the centre's residue is 0.1 of a code, under the quarter that
+    # would make its neighbour worth a capture; at 10.4 codes the neighbour 11 is measured
+    for vos, measured in ((10.1 * LSB, {0, 10}), (10.4 * LSB, {0, 10, 11})):
+        seen = []
+        measure = channel(vos, noise=0.0, spike=0.0)
+        r = trim.search(lambda c: seen.append(c) or measure(c), LSB)
+        assert set(seen) == measured and r.code == 10
