@@ -127,11 +127,12 @@ def table(core_box=CORE_BOX):
     rest_dev = ana_dev - core_dev
     rest_mim = ana_mim - core_mim
     parts = {}
-    for blk, params, count in (("lfp_bias", {}, 1), ("lfp_restore", {}, 1), ("lfp_pseudor", {}, 2),
-                               ("lfp_chop", {"wn": 5, "wp": 15, "l": 0.15}, 1),
-                               ("lfp_chop", {"wn": 0.42, "wp": 1.26, "l": 0.15}, 1)):
+    for key, blk, params, count in (
+            ("lfp_bias", "lfp_bias", {}, 1), ("lfp_restore", "lfp_restore", {}, 1),
+            ("lfp_pseudor (two)", "lfp_pseudor", {}, 2),
+            ("input chopper (lfp_chop)", "lfp_chop", {"wn": 5, "wp": 15, "l": 0.15}, 1),
+            ("feedback chopper (lfp_chop)", "lfp_chop", {"wn": 0.42, "wp": 1.26, "l": 0.15}, 1)):
         d, c = device_area(blk, lib, params)
-        key = blk if blk != "lfp_chop" else f"lfp_chop (wn={params['wn']})"
         if c:
             raise AreaError(f"{blk} holds MIM capacitors, which this table does not place")
         parts[key] = d * count
