@@ -13,6 +13,10 @@ lfp_ctrl for the transistor trim). In $SIGNOFF_DIR it runs, each time:
             search at 27 C, then the trimmed code at 0 and 70 C).
 The edge residue (what the chop edges add to the peak-to-peak over 2 |r|) is read from the
 transistors' capture at code 0, the one capture of the trim taken before the model predicts.
+At a nominal corner (no mismatch sample: $SIGNOFF_SEED empty), where no row compares the model with
+the transistors (row model_agreement runs four seeds at tt; the stretch row offset reads the model
+alone), the bench makes the block runs and prints the model's figures only, without the
+transistors' trim and without the edge residue.
 Prints the model's figures, ripple_agreement = |model - transistors| / max(25% of transistors,
 5 mV) for the trimmed peak-to-peak ripple at the transistors' code, and offset_uv (the residual
 input offset after trim, on the model). Exits non-zero when a run or a measurement fails.
@@ -101,21 +105,25 @@ def main():
         p.update(loop_params(folder))
         dc = dc_params(folder)
         p.update({k: dc[k] for k in ("vos", "step", "vos_tc", "step_tc")})
-        # the transistors: the production trim, then its code at both temperature ends
-        caps = {}
+        sample = bool(os.environ.get("SIGNOFF_SEED", ""))
+        result = None
+        if sample:
+            # the transistors: the production trim, then its code at both temperature ends
+            caps = {}
 
-        def measure(code):
-            caps[code] = transistor_trim.capture(folder, code, 27)
-            return caps[code]
-        result = trim.search(measure, trim.DESIGN_SLOPE)
-        tr_pp = {t: trim.ripple_pp(transistor_trim.capture(folder, result.code, t))
-                 for t in (0, 70)}
-        r0 = trim.signed_ripple(caps[0])
-        p["edge_pp"] = max(trim.ripple_pp(caps[0]) - 2 * abs(r0), 0.0)
+            def measure(code):
+                caps[code] = transistor_trim.capture(folder, code, 27)
+                return caps[code]
+            result = trim.search(measure, trim.DESIGN_SLOPE)
+            tr_pp = {t: trim.ripple_pp(transistor_trim.capture(folder, result.code, t))
+                     for t in (0, 70)}
+            r0 = trim.signed_ripple(caps[0])
+            p["edge_pp"] = max(trim.ripple_pp(caps[0]) - 2 * abs(r0), 0.0)
         pm = model.Params(fc=FC, **p)
-        model_pp = model.trimmed_pp(pm, result.code)
-        transistors_pp = max(tr_pp.values())
-        agree = model.agreement(model_pp, transistors_pp)
+        if sample:
+            model_pp = model.trimmed_pp(pm, result.code)
+            transistors_pp = max(tr_pp.values())
+            agree = model.agreement(model_pp, transistors_pp)
     except (deck.DeckError, m.MeasureError, post.BenchError, trim.TrimError,
             model.ModelError) as exc:
         print(f"model: no figure: {exc}", file=sys.stderr)
@@ -123,9 +131,10 @@ def main():
     # the parameters and the transistors' trim, for the datasheet's plots (make plots): a record
     # of this run in its own folder, read by nothing else in the run
     record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in vars(pm).items()}
-    record["transistor"] = {"code": result.code, "signed_ripple": {str(c): r for c, r in
-                                                                     result.measured.items()},
-                            "pp_0c": tr_pp[0], "pp_70c": tr_pp[70]}
+    if sample:
+        record["transistor"] = {"code": result.code,
+                                "signed_ripple": {str(c): r for c, r in result.measured.items()},
+                                "pp_0c": tr_pp[0], "pp_70c": tr_pp[70]}
     (folder / "model_params.json").write_text(json.dumps(record, indent=1))
     print(f"ratio = {pm.ratio:.6g}")
     print(f"t_fc = {pm.t_fc:.6g}")
@@ -136,16 +145,18 @@ def main():
     print(f"step_uv = {pm.step * 1e6:.6g}")
     print(f"vos_tc_uv_per_k = {pm.vos_tc * 1e6:.6g}")
     print(f"step_tc_ppm_per_k = {pm.step_tc * 1e6:.6g}")
-    print(f"edge_pp_mv = {pm.edge_pp * 1e3:.6g}")
+    if sample:
+        print(f"edge_pp_mv = {pm.edge_pp * 1e3:.6g}")
     print(f"gain_db = {float(model.gain_db(pm, 100.0)):.6g}")
     print(f"irn_uvrms = {model.irn(pm) * 1e6:.6g}")
     for f in (100.0, 1e3, 1e6):
         print(f"psrr_{int(f)}hz_db = {float(model.psrr_db(pm, f)):.6g}")
     print(f"model_code = {model.trim_code(pm)}")
-    print(f"transistor_code = {result.code}")
-    print(f"model_ripple_mvpp = {model_pp * 1e3:.6g}")
-    print(f"transistor_ripple_mvpp = {transistors_pp * 1e3:.6g}")
-    print(f"ripple_agreement = {agree:.6g}")
+    if sample:
+        print(f"transistor_code = {result.code}")
+        print(f"model_ripple_mvpp = {model_pp * 1e3:.6g}")
+        print(f"transistor_ripple_mvpp = {transistors_pp * 1e3:.6g}")
+        print(f"ripple_agreement = {agree:.6g}")
     print(f"offset_uv = {model.offset(pm) * 1e6:.6g}")
     return 0
 
