@@ -186,6 +186,22 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
    flops in reset), but gp and gn then start at 0 V, which the restore path lifts only at about
    1 nA (a weak-inversion switch with its drain side low is current-limited): a third attempt
    needs a defined start for gp and gn in power-down. Row trim_settle stays pending at ss.
+3. **All three channels from power-up, no operating point (bench variant, not kept).** The deck as
+   bench channel starts (every node at 0 V, VDD and the electrodes' common mode ramping in 10 us,
+   EN rising at 20 us, `tran ... uic`), so that no channel depends on ngspice's operating point.
+   Runs on the extracted core (`signoff sim signoff/lfp.toml trimstep`, 2026-12-25, in a scratch
+   copy): ss 93.3 % (stepped 5.25 mV, the +31 reference 80.9 mV), tt 62.8 % (3.33 against 8.97
+   mV), ff 31.1 % (3.51 against 5.08 mV). The stepped channel reads as before (3.33 mV at tt against
+   3.28 mV with the kept bench); the reference channels do not: a channel powered up with a large
+   code is not settled 4 ms later, because the short window after EN (three chop periods, 375 us
+   closed at about 40 Mohm into Cin + Cp, about 0.5 ms) sets its inputs' common mode only partly,
+   and the code's share of the outputs' common mode (about 1.2 mV a code) stays as a differential
+   error. So the figure at ss is not the trim's settling, and the bench stays as kept (references
+   from their operating points). Found on the way: powering up with a stored code far from 0
+   leaves ripple that decays only with the pseudo-resistors' time constants; listed in
+   signoff/pending (power_up_with_code). Row trim_settle stays pending at ss after three attempts;
+   its best figure there is none from the kept bench (93.3 % from this variant, whose references
+   are not settled).
 
 ## Operating point of the noise bench (bench noise)
 
