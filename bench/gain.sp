@@ -1,13 +1,17 @@
 * gain: differential gain at 100 Hz, 100 uV peak through 10 kOhm per leg, 10 pF per output,
-* chopping at 4 kHz; DFT over the last whole 100 Hz period, 2 to 12 ms, after the restore window
-* (lfp.post gain).
+* chopping at 4 kHz; DFT over the last whole 100 Hz period, 1.3 to 11.3 ms, after the restore
+* window (lfp.post gain).
 .include ../cir/lfp_channel.spice
 .param vid=100u fin=100
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 .include inc/source.sp
-.include inc/clocks_chop.sp
+.include inc/clocks_chop_early.sp
+* Chopping with the short first period of inc/clocks_chop_early.sp: after the EN toggle, run
+* rises at 300 us and the restore window ends at 1.05 ms, so the DFT window starts at 1.3 ms;
+* with the standard clocks (window end 1.25 ms) a window from 1.5 ms read psrr at tt within
+* 0.15 dB and the gain within 0.01 dB of one from 2 ms (notes/runtime.md).
 * EN low from ten0 to ten1: lfp_ctrl starts from its reset, so its restore window (three chop
-* periods after run rises, until 1.25 ms) is where the measurement expects it
+* periods after run rises, until 1.05 ms) is where the measurement expects it
 .param ten0=20u ten1=30u
 .include inc/en_toggle.sp
 ren en_s en 1k
@@ -25,7 +29,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
-tran 1u 12m 0 5u
+tran 1u 11.3m 0 5u
 wrdata tran.txt v(outp) v(outn)
 .endc
 .end

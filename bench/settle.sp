@@ -22,6 +22,8 @@ ren en_s en 1k
 .include inc/loads.sp
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 0.5 us (0.2 us before): the figure is a few us against 40 us, and ngspice's own step
+* control resolves the fast part after each edge (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,7 +31,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(phi1) v(phi2)
-tran 0.1u 4.3m 0 0.2u
+tran 0.1u 4.3m 0 0.5u
 wrdata tran.txt v(outp) v(outn) v(phi1) v(phi2)
 .endc
 .end

@@ -52,3 +52,13 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
 - 2026-12-24, schematic core, before the restore path: `.ci/run` in a fresh clone, 1019 s.
 - 2026-12-25 (previous session): on the extracted core with the 16-flop lfp_ctrl, not finished in
   the two hours that CI allows.
+- 2026-12-25 09:34, `.ci/run` in a fresh clone at commit 43e8942 (before the short first chop
+  period, the search's neighbour skip and the cuts below), with three to five scratch runs sharing
+  the eight cores for most of it; stopped at 81 minutes, with ripple done and psrr at 23 of 24
+  runs begun, when its pace showed a whole run would pass the two hours. Minutes a run (median,
+  longest), read off its run folders: gain 13.3 (13.5), settle 13.2 (13.9), loop 0.5, noise under
+  0.1, ripple 13.0 (17.5) a sample, psrr 10.5 (12.4). Then cut: the nominal corners' model runs
+  without the transistors' trim, ripple captures of 1.8 ms (short first chop period) and the
+  search's neighbour skipped when the computed code's residue is under a quarter of a code, gain
+  and psrr over 11.3 ms (the same short first period, windows from 1.3 ms), settle at a 0.5 us max
+  step.
