@@ -59,8 +59,17 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff/lfp_core.toml (the drawn core: DRC, LVS, extraction, one bench) runs beside
+# signoff/lfp.toml, whose last runs leave cores idle; its output follows lfp.toml's. Either one
+# failing fails the target.
+CORE_CONFIG := signoff/lfp_core.toml
 signoff: all
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build; rm -f build/signoff_core.rc; \
+	( signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1; echo $$? > build/signoff_core.rc ) & \
+	core=$$!; rc=0; \
+	for c in $(filter-out $(CORE_CONFIG),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	wait $$core; echo "== signoff run $(CORE_CONFIG)"; cat build/signoff_core.log; \
+	[ "$$(cat build/signoff_core.rc 2>/dev/null)" = 0 ] || rc=1; exit $$rc
 
 sim: all
 	signoff sim signoff/lfp.toml $(BENCH) --corner $(CORNER)
