@@ -9,8 +9,17 @@
 .include ../cir/lfp_channel.spice
 .param ten=50u
 vcmi incm 0 0.9
-rsp incm inp 10k
-rsn incm inn 10k
+* each copy its own electrode pair (10 kOhm a leg to the common mode): copies that shared one
+* pair coupled through it, copy b's slow supply ramp pulling the others' inputs through its
+* input chopper's junctions (copy a's current at ss moved 52-77 uA around 0.6-1 ms)
+rspa incm inpa 10k
+rsna incm inna 10k
+rspb incm inpb 10k
+rsnb incm innb 10k
+rspc incm inpc 10k
+rsnc incm innc 10k
+rspd incm inpd 10k
+rsnd incm innd 10k
 vdda vdda 0 pwl(0 0 10u 0 20u {vdd})
 vddb vddb 0 pwl(0 0 10u 0 1010u {vdd})
 vddc vddc 0 {vdd}
@@ -25,10 +34,10 @@ rpha vdda pha 1k
 rphb vddb phb 1k
 rphc vddc phc 1k
 rphd vddd phd 1k
-xa vdda 0 inp inn oap oan pha phi2 ena 0 0 0 0 0 0 lfp_channel
-xb vddb 0 inp inn obp obn phb phi2 enb 0 0 0 0 0 0 lfp_channel
-xc vddc 0 inp inn ocp ocn phc phi2 enc 0 0 0 0 0 0 lfp_channel
-xd vddd 0 inp inn odp odn phd phi2 end 0 0 0 0 0 0 lfp_channel
+xa vdda 0 inpa inna oap oan pha phi2 ena 0 0 0 0 0 0 lfp_channel
+xb vddb 0 inpb innb obp obn phb phi2 enb 0 0 0 0 0 0 lfp_channel
+xc vddc 0 inpc innc ocp ocn phc phi2 enc 0 0 0 0 0 0 lfp_channel
+xd vddd 0 inpd innd odp odn phd phi2 end 0 0 0 0 0 0 lfp_channel
 coap oap 0 10p
 coan oan 0 10p
 cobp obp 0 10p

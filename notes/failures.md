@@ -286,3 +286,13 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   device bypass (`bypass=1`, 15% faster, but the differential output moved by 0.2-0.5 mV), KLU
   (slower on these decks, and it breaks .noise), reltol = 1e-3 (16% faster, 1.4 uV off on a ripple
   capture; the sign-off's tolerance stays).
+
+## Start-up bench (bench startup, 2026-12-25)
+
+- **The four copies of the start-up bench shared one electrode pair.** In the CI run of 2026-12-25
+  (11:05, extracted core) start_us read 461 us at tt and 991 us at ss against 100 us: copy a's
+  supply current, settled at 50 us, moved again between 0.6 and 1 ms (52 to 77 uA at ss), while
+  copy b's supply ramped for 1 ms: the shared inputs coupled the copies, copy b's input chopper
+  pulling them through its junctions while its supply was low. Fix: each copy its own pair of
+  10 kOhm legs to the common mode; `signoff sim signoff/lfp.toml startup --corner tt,ss,ff`
+  (2026-12-25): 12.1 / 12.9 / 12.0 us.
