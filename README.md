@@ -50,47 +50,55 @@ Corners of the specification: tt (1.80 V, 27 C), ss (1.71 V, 0 C, res/cap high),
 res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismatch rows run 8 fixed
 seeds at each corner. Each figure names its source and run:
 
-- **CI-25**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 04:02, that is
-  `signoff run signoff/lfp.toml` on the **extracted core** with the schematic blocks around it; the
-  rows it had finished when this was written (the run was still going at the session's end);
-- **sim-25**: `signoff sim signoff/lfp.toml BENCH --corner C -j 1` on 2026-12-25, extracted core;
-- **CI-24**: `signoff run signoff/lfp.toml` of 2026-12-24 on the **schematic** (before the core was
-  drawn, before the restore path); not yet repeated on the extracted core.
+- **CI**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 11:05 (commit 278d617),
+  that is `signoff run` on both configurations on the **extracted core** with the schematic blocks
+  around it; figures read from its run folders (build/signoff/lfp/spec/);
+- **sim**: `signoff sim signoff/lfp.toml BENCH --corner C` on 2026-12-25, extracted core.
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the
 specification defines it.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| DM phase margin (0/70 C) | >= 55 deg | 95.7 / 96.1 | 101.4 / 96.5 | 95.8 / 95.7 | met, CI-25 |
-| CM phase margin (0/70 C) | >= 45 deg | 61.7 / 66.0 | 64.3 / 67.3 | 59.3 / 64.0 | met, CI-25 |
-| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.78 / 0.83 | 0.84 / 0.85 | 0.77 / 0.82 | met, CI-25 |
-| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.2 / 5.2 | 7.1 / 6.5 | 4.1 / 4.0 | met, CI-25 |
-| core_pm: the drawn core alone, extracted (0/70 C) | >= 55 deg | 96.1 / 95.7 | - | - | met at tt, sim-25 (`signoff sim signoff/lfp_core.toml core_loop`); every corner in CI |
-| pm_restore: DM margin with the restore path closed | >= 55 deg | 83.6 | 94.8 | 81.2 | met, sim-25 (bench loop_rst) |
-| cm_pm_restore: CM margin with the restore path closed | >= 45 deg | 68.0 | 69.5 | 65.5 | met, sim-25 |
-| trim_settle: ripple 3.7 ms after a 0 to +31 code change, off settled | <= 10 % | 0.92 % | no figure | 1.40 % | sim-25 (bench trimstep); ss pending (Open items) |
-| latch_recovery: gain 14 ms after the electrode common mode arrives | 39-41 dB | 39.82 dB | 39.78 dB | 39.83 dB | met, sim-25: ss with the replica-biased restore switch; tt and ff with its first cut (gate at 0 V) |
-| gain at 100 Hz | 39-41 dB | 39.85 dB | - | 39.83 dB (worst) | met, CI-24 |
-| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 7.4 mVpp | - | 22.7 mVpp (worst, seed 1) | met, CI-24 |
-| the same at ss, 2 of the 8 seeds, extracted core | <= 60 mVpp | - | codes -1 and +6, residues 24 and 12 uV; 0.23 mVpp at 0 C (seed 1) | - | sim-25 (`--samples 2`), trim search read from its captures; the 70 C captures were still running |
-| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 125.8 dB | 117.3 dB (worst, seed 7) | - | met, CI-24 |
-| supply current (tt only) | <= 140 uA | 78.6 uA | - | - | met, CI-24 |
-| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.78 dB | 39.65 dB (worst) | - | met, CI-24 |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 us | - | - | met, CI-24 |
-| stretch: supply rejection at 1 MHz | >= 40 dB | 187 dB | - | 179 dB (worst) | met, CI-24, nominal devices only |
-| stretch: residual offset after trim, model | <= 10 uV | - | - | - | not built (model) |
-| model agreement, logic bench and reset, flow slack and violations | see lock | - | - | - | not built yet |
+| gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.81 | met, CI |
+| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.23 / 5.15 | 7.03 / 6.42 | 4.05 / 4.00 | met, CI |
+| DM phase margin (0/70 C) | >= 55 deg | 95.9 / 95.5 | 101.2 / 96.3 | 95.5 / 95.4 | met, CI |
+| CM phase margin (0/70 C) | >= 45 deg | 67.5 / 68.2 | 69.5 / 70.6 | 65.0 / 65.4 | met, CI |
+| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.78 / 0.83 | 0.84 / 0.85 | 0.77 / 0.82 | met, CI |
+| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.69 | 1.39 | 2.62 | met, CI (worst seed) |
+| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 97.4 | 98.4 | 91.3 | met, CI (worst seed) |
+| supply current (tt only) | <= 140 uA | 80.8 uA | - | - | met, CI |
+| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.81 | 39.77 | 39.81 | met, CI |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.1 | 12.9 | 12.0 | met, sim (the bench's copies on their own inputs; the CI run's copies shared one pair and read 461 / 991 us, notes/failures.md) |
+| model agreement, trimmed ripple, 4 seeds at tt | <= 1 | 0.27 (worst) | - | - | met, CI |
+| logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | - | - | met, CI (Icarus) |
+| flow: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | 14.42 / 0.148 ns, 0 | - | - | met, CI (OpenROAD, slow and fast corners, 5% derate) |
+| core_pm: the drawn core alone (0/70 C) | >= 55 deg | see signoff/lfp_core.toml's run | | | CI |
+| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 83.6 / 68.0 | 94.8 / 69.6 | 81.2 / 65.5 | met, CI |
+| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.78 | 39.82 | met, CI |
+| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 0.93 % | 23.8 % | 1.41 % | CI; ss pending (Open items) |
+| stretch: supply rejection at 1 MHz | >= 40 dB | 102.5 | 115.3 | 107.8 | met, CI |
+| stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 4.7-41.8 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by 2 of 4 seeds (stretch, gates nothing) |
 
-Also: the restore path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's
-1e12 (`make restore-off`, schematic, 2026-12-25; notes/restore.md); 3 of 30 mismatch samples at tt
-trim to codes +5, -11, -2 with residues under 43 uV (notes/mismatch.md). Wall times are in
-notes/runtime.md.
+The model against the transistors (bench model, CI, tt, seeds 1-4): the same trim code in all four
+seeds (2, 3, -9, -5); trimmed ripple 0.15-0.98 mVpp on the model against 0.86-1.69 mVpp on the
+transistors (the model's edge residue comes from one capture at code 0); gain 39.54-39.59 dB against
+39.83 dB on the gain bench; noise 0.86-0.88 uVrms against 0.78-0.85; supply rejection 72-79 dB at
+100 Hz against 97-104 dB on the transistors: the model's in-band supply term is pessimistic by about
+25 dB (doc/datasheet.md).
+
+Also: the channel's input impedance at 300 Hz is 12.2 Mohm, -7 deg (`make zin`, tt, 2026-12-25);
+the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area`); the restore
+path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's 1e12 (`make
+restore-off`, notes/restore.md); 3 of 30 mismatch samples at tt trim to codes +5, -11, -2 with
+residues under 43 uV (notes/mismatch.md). Wall times are in notes/runtime.md. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ![channel at tt](doc/channel_tt.png)
 
-The plot (`make demo`) is the channel bench at tt on the schematic: from power-up, the output
-averaged over each chop period against the input x 100, and two chop periods close up.
+The plot (`make demo`, here from the CI run's channel bench at tt on the extracted core): from
+power-up, the output averaged over each chop period against the input x 100, and two chop periods
+close up.
 
 ## The drawn core
 
@@ -195,22 +203,20 @@ they were found):
 
 signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
 
-- **trim_settle at ss**: the row is met at tt and ff on the extracted core, but at ss 0 C the bench
-  gives no figure: its reference channel starts from an operating point that ngspice reaches only
-  by its transient fallback (the pseudo-resistors' currents lie under its tolerances, and the
-  logic's flops are bistable at DC), so that channel's ripple drifts through the capture
-  (notes/failures.md, trim settling attempts). The same fallback is noted by signoff on other
-  benches that hold the logic at ss.
+- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (23.8 % in the
+  CI run): the bench's reference channels start from an operating point that ngspice reaches only
+  by its transient fallback, so the settled value they stand for is not settled. Three attempts are recorded in
+  notes/failures.md (trim settling); the third, from power-up, showed that a channel powered up
+  with a large trim code is not settled after the short restore window that follows EN
+  (power_up_with_code, pending).
 - **The restore window samples the input**: whatever the input holds during the window (after EN,
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
   should enable the channel and change the code with the input quiet.
-- **Power-up with the OTA inputs low**: the restore path lifts gp/gn from far below the outputs at
-  only about 1 nA (its weak-inversion switch is current-limited that way round); at power-up the
-  electrodes' common mode lifts them through Cin instead (bench channel from 0 V).
 - **Crossing (ss, 1.71 V, 0 C, res and cap low)**: the OTA holds its latched state from power-up
   there (vclamp, a ratio tap of vdd, leaves the clamps no room), so loop, startup and channel give
-  no figure; notes/crossings.md. A replica-placed vclamp is being tried.
+  no figure; notes/crossings.md.
 - **Mismatch table**: `make mismatch` ran 3 of its 30 samples (notes/mismatch.md).
-- Not built: the model, the logic's Icarus benches and OpenROAD flow, three planted faults (model,
-  logic, trim) and the datasheet (the next work order).
+- **CI time**: a whole CI run takes about 100 minutes of the two hours allowed (notes/runtime.md),
+  far over the 30 minutes aimed at; the channel's logic at transistor level and the chop edges set
+  the cost of every transient.
