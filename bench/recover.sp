@@ -3,8 +3,10 @@
 * 13 pF at the OTA inputs) lifts gp/gn by about 0.7 V, which turns the PMOS pair off: the fixed
 * stage-1 loads pull both stage-2 gates down and op/on head for VDD. The clamp PMOS on the OTA's
 * tail must hold op/on, and the channel must come back: the figure is the gain over the last
-* three 300 Hz periods (whole chop periods too) of a 2 mV peak input (lfp.post recover, which
-* also checks that gp really went high).
+* 300 Hz period of a 2 mV peak input, 1.67 to 5 ms (lfp.post recover, which also checks that gp
+* really went high). Until 2026-12-25 the run lasted 14 ms with three periods; the channel
+* followed its input again within 0.25 ms of the common mode's arrival at every corner (CI run
+* of 2026-12-25), so the shorter run judges the same recovery, sooner.
 .include ../cir/lfp_channel.spice
 .param vid=2m fin=300 ten=0.2m
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
@@ -28,7 +30,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.gp) v(xdut.op)
-tran 1u 14m 0 5u
+tran 1u 5m 0 5u
 wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1) v(phi2) i(vdd) v(xdut.xch.gp) v(xdut.op)
 .endc
 .end

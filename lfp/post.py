@@ -359,7 +359,7 @@ def recover(run: Run):
     lifted = float(np.max(gp[t > run.param("ten")]))
     if lifted < 1.3:
         raise BenchError(f"recover: gp rises only to {lifted:.3f} V: the latch case was not entered")
-    out = _powered(run, must_work=False)
+    out = _powered(run, must_work=False, periods=1)
     out["gp_peak_v"] = lifted
     out["gp_end_v"] = float(gp[-1])
     return out

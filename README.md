@@ -75,7 +75,7 @@ specification defines it.
 | flow: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | 14.42 / 0.148 ns, 0 | - | - | met, CI (OpenROAD, slow and fast corners, 5% derate) |
 | core_pm: the drawn core alone (0/70 C) | >= 55 deg | see signoff/lfp_core.toml's run | | | CI |
 | pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 83.6 / 68.0 | 94.8 / 69.6 | 81.2 / 65.5 | met, CI |
-| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.78 | 39.82 | met, CI |
+| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.79 | 39.81 | met, sim (the 5 ms bench; the CI run's 14 ms bench read 39.81 / 39.78 / 39.82) |
 | trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 0.93 % | 23.8 % | 1.41 % | CI; ss pending (Open items) |
 | stretch: supply rejection at 1 MHz | >= 40 dB | 102.5 | 115.3 | 107.8 | met, CI |
 | stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 4.7-41.8 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by 2 of 4 seeds (stretch, gates nothing) |

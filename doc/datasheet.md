@@ -56,7 +56,7 @@ seeds for ripple and supply rejection); margin is to the limit at the worst corn
 | supply rejection at 1 MHz (stretch) | >= 40 dB | 102.5 | 115.3 | 107.8 | 62 dB |
 | trim settling, 3.7 ms after a full-scale code change | <= 10 % | 0.93 % | 23.8 % | 1.41 % | open at ss |
 | DM / CM margin with the restore path closed | >= 55 / 45 deg | 83.6 / 68.0 | 94.8 / 69.6 | 81.2 / 65.5 | 26 / 20 deg |
-| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.78 | 39.82 | 0.78 dB |
+| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.79 | 39.81 | 0.79 dB (sim, 5 ms bench) |
 
 Supply current at ss and ff is the channel bench's, which the specification bounds at tt only.
 

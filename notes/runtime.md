@@ -62,3 +62,11 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
   search's neighbour skipped when the computed code's residue is under a quarter of a code, gain
   and psrr over 11.3 ms (the same short first period, windows from 1.3 ms), settle at a 0.5 us max
   step.
+- 2026-12-25 11:05, `.ci/run` in a fresh clone at commit 278d617 with the machine to itself: the
+  spec check of signoff/lfp.toml took 5773 s (its own count), the whole run SEE_BELOW. It found
+  the start-up bench's shared inputs (row startup missed at tt and ss; bench mended, notes/failures.md)
+  and read trim_settle at ss as 23.8 % (pending). Its tail was the rows that signoff/lfp.toml adds
+  after the locked ones (trimstep about 18 minutes, recover 13), then the faults, then
+  signoff/lfp_core.toml. Since then: recover over 5 ms (one 300 Hz period; the channel followed
+  again within 0.25 ms at every corner), and signoff/lfp_core.toml beside signoff/lfp.toml (make
+  signoff), for the tail.
