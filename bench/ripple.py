@@ -66,6 +66,18 @@ def dc_step(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ripple"))
+    if sys.argv[1:] == ["--dc-only"]:
+        # the DC test alone (runs/lfp_runs.toml, bench trim_dc): the planted trim fault's check
+        try:
+            step = dc_step(folder)
+        except (trim.TrimError, deck.DeckError, measure.MeasureError, post.BenchError) as exc:
+            print(f"ripple: no figure: {exc}", file=sys.stderr)
+            return 1
+        print(f"dc_step_uv = {step * 1e6:.6g}")
+        return 0
+    if sys.argv[1:]:
+        print("usage: python3 bench/ripple.py [--dc-only]", file=sys.stderr)
+        return 2
     try:
         step = dc_step(folder)
         result = trim.search(lambda code: capture(folder, code, 27), EXPECTED_SLOPE)

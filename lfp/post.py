@@ -346,7 +346,10 @@ def channel(run: Run):
     late = m.gap_after(t, run.col(d, "(phi2)"), ch1, level, toff)
     if late <= 0:
         raise BenchError(f"channel: after EN fell, ch1 rose {-late * 1e9:.3g} ns before PHI2 fell")
-    out = _powered(run, d={k: v[t <= run.param("tend")] for k, v in d.items()}, periods=1)
+    # a channel that never follows its input still gets its gain figure, which then fails the
+    # function rows (follows = 0), rather than no figure at all
+    out = _powered(run, must_work=False, d={k: v[t <= run.param("tend")] for k, v in d.items()},
+                   periods=1)
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out
