@@ -63,10 +63,15 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
   and psrr over 11.3 ms (the same short first period, windows from 1.3 ms), settle at a 0.5 us max
   step.
 - 2026-12-25 11:05, `.ci/run` in a fresh clone at commit 278d617 with the machine to itself: the
-  spec check of signoff/lfp.toml took 5773 s (its own count), the whole run SEE_BELOW. It found
+  spec check of signoff/lfp.toml took 5773 s (its own count), the whole `.ci/run` 6188 s, with signoff/lfp_core.toml not reached (the loop over the
+  configurations stopped at lfp.toml's failure). It found
   the start-up bench's shared inputs (row startup missed at tt and ss; bench mended, notes/failures.md)
   and read trim_settle at ss as 23.8 % (pending). Its tail was the rows that signoff/lfp.toml adds
-  after the locked ones (trimstep about 18 minutes, recover 13), then the faults, then
-  signoff/lfp_core.toml. Since then: recover over 5 ms (one 300 Hz period; the channel followed
+  after the locked ones (trimstep about 18 minutes, recover 13), then the faults (406 s), two of
+  which counted as not caught: a row left without a figure is no catch. Since then: recover over 5 ms (one 300 Hz period; the channel followed
   again within 0.25 ms at every corner), and signoff/lfp_core.toml beside signoff/lfp.toml (make
   signoff), for the tail.
+  The faults mended (the channel bench gives its gain when the channel does not follow; the trim
+  fault checked by the ripple bench's DC test at the three corners, seconds); signoff/lfp_core.toml
+  alone took 13 s (`signoff run`, SIGNOFF PASS, 2026-12-25 12:50). A whole run of the final commit
+  was not made in this session: from the run above, less recover's 9 ms a corner, about 6000 s.
