@@ -41,10 +41,12 @@ at ss, 0 C and res low the tail units' overdrive is at its largest and the clamp
 at its highest. The clamps then cannot take the tail current before the tail runs out of room,
 the OTA holds the latched state (inputs and outputs near vdd) from power-up, and the loop has no
 gain (loop at 0 C), the bias current stays off its enabled value (startup: about 100 uA per copy
-against 94 uA) and the channel does not follow (channel). A mend under way places vclamp by a
-replica of a tail unit and two clamp fingers, at the same distance under the latch edge at every
-corner; its first try started the bias at that crossing in 991 us (limit 100 us), so it is not in
-the design yet. The crossing stays in signoff/pending (crossing_ss_lv_cold_rclow) with this reason.
+against 94 uA) and the channel does not follow (channel). A mend tried in a scratch copy places
+vclamp by a replica of a tail unit and two clamp fingers, at the same distance under the latch edge
+at every corner; its first try read 991 us for the bias start-up at that crossing (limit 100 us),
+but that bench's four copies then shared one input pair, which alone gave 991 us at ss on the
+design as it is (notes/failures.md, start-up bench), so the try is not judged and not in the
+design. The crossing stays in signoff/pending (crossing_ss_lv_cold_rclow) with this reason.
 
 Not run again after the design's later changes; the noise at ss_hv_hot with the bench's present
 form was not run.
