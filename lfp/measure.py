@@ -65,6 +65,17 @@ def _uniform(t, v, t0, t1, points):
 
 # ---------------------------------------------------------------- DFT at a tone
 
+def _tone_window(t, v, freq, periods, name):
+    """Checked record, span and start of the last `periods` whole periods of freq."""
+    t, v = _series(t, v, name)
+    if not (freq > 0 and math.isfinite(freq)):
+        raise MeasureError(f"{name}: frequency {freq!r} is not positive")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"{name}: periods must be a whole number >= 1")
+    span = periods / freq
+    return t, v, span, _window(t, span, name)
+
+
 def tone(t, v, freq, periods=1, points_per_period=2000):
     """Complex peak amplitude of `freq` in v(t), from a DFT over the last `periods` whole periods.
 
@@ -72,13 +83,7 @@ def tone(t, v, freq, periods=1, points_per_period=2000):
     The record is resampled uniformly (ngspice steps are not uniform); `points_per_period`
     sets the resampling of one period of `freq`.
     """
-    t, v = _series(t, v, "tone")
-    if not (freq > 0 and math.isfinite(freq)):
-        raise MeasureError(f"tone: frequency {freq!r} is not positive")
-    if int(periods) != periods or periods < 1:
-        raise MeasureError("tone: periods must be a whole number >= 1")
-    span = periods / freq
-    t0 = _window(t, span, "tone")
+    t, v, span, t0 = _tone_window(t, v, freq, periods, "tone")
     n = int(points_per_period * periods)
     tu, vu = _uniform(t, v, t0, t0 + span, n)
     return 2.0 * np.mean(vu * np.exp(-2j * np.pi * freq * tu))
@@ -89,13 +94,7 @@ def tone_native(t, v, freq, periods=1):
     trapezoidal integral on the simulator's own points (no resampling): for records with pulses
     much shorter than a period, such as the current a switched capacitor draws at each chop
     edge, which a uniform resampling would miss or alias."""
-    t, v = _series(t, v, "tone_native")
-    if not (freq > 0 and math.isfinite(freq)):
-        raise MeasureError(f"tone_native: frequency {freq!r} is not positive")
-    if int(periods) != periods or periods < 1:
-        raise MeasureError("tone_native: periods must be a whole number >= 1")
-    span = periods / freq
-    t0 = _window(t, span, "tone_native")
+    t, v, span, t0 = _tone_window(t, v, freq, periods, "tone_native")
     v0 = float(np.interp(t0, t, v))
     sel = t > t0
     tt = np.concatenate([[t0], t[sel]])

@@ -333,6 +333,10 @@ def psrr_hf(run: Run):
     return psrr(run, tones=("fs1",))
 
 
+# the rows function_tt and function (the specification's): 40 dB within 1 dB
+FUNCTION_BAND_DB = (39.0, 41.0)
+
+
 def channel(run: Run):
     d = run.data("tran.txt")
     t = d["time"]
@@ -346,10 +350,15 @@ def channel(run: Run):
     late = m.gap_after(t, run.col(d, "(phi2)"), ch1, level, toff)
     if late <= 0:
         raise BenchError(f"channel: after EN fell, ch1 rose {-late * 1e9:.3g} ns before PHI2 fell")
-    # a channel that never follows its input still gets its gain figure, which then fails the
-    # function rows (follows = 0), rather than no figure at all
+    # A channel that does not follow 100 x its input gives no figure, as before, unless its gain
+    # lies outside the function rows' band, where the figure itself fails them (a planted Cfb
+    # fault then reads as a miss, not as a bench that could not run); inside the band the old
+    # refusal stands, so no channel passes that failed before.
     out = _powered(run, must_work=False, d={k: v[t <= run.param("tend")] for k, v in d.items()},
                    periods=1)
+    if not out["follows"] and FUNCTION_BAND_DB[0] <= out["gain_db"] <= FUNCTION_BAND_DB[1]:
+        raise BenchError(f"channel: the output does not follow 100 x the input at the end, with a "
+                         f"gain of {out['gain_db']:.3f} dB")
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out
