@@ -333,8 +333,34 @@ def psrr_hf(run: Run):
     return psrr(run, tones=("fs1",))
 
 
-# the rows function_tt and function (the specification's): 40 dB within 1 dB
-FUNCTION_BAND_DB = (39.0, 41.0)
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lfp.limits.toml"
+
+
+def function_band(path=LIMITS):
+    """The gain band of the specification's rows function_tt and function, read from the locked
+    limits (one band for both, or an error)."""
+    import tomllib
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise BenchError(f"function band: cannot read {path}: {e}") from e
+    bands = {(r.get("min"), r.get("max")) for r in rows if r.get("name") in ("function_tt", "function")}
+    if len(bands) != 1 or None in next(iter(bands)):
+        raise BenchError(f"function band: rows function_tt and function in {path} give {sorted(bands)}, "
+                         "not one band with a min and a max")
+    lo, hi = next(iter(bands))
+    return float(lo), float(hi)
+
+
+def refuse_unfollowing(out, band):
+    """A channel that does not follow 100 x its input gives no figure, as before, unless its gain
+    lies outside the function rows' band, where the figure itself fails them (a planted Cfb
+    fault then reads as a miss, not as a bench that could not run); inside the band the old
+    refusal stands, so no channel passes that failed before."""
+    if not out["follows"] and band[0] <= out["gain_db"] <= band[1]:
+        raise BenchError(f"channel: the output does not follow 100 x the input at the end, with a "
+                         f"gain of {out['gain_db']:.3f} dB")
+    return out
 
 
 def channel(run: Run):
@@ -350,15 +376,9 @@ def channel(run: Run):
     late = m.gap_after(t, run.col(d, "(phi2)"), ch1, level, toff)
     if late <= 0:
         raise BenchError(f"channel: after EN fell, ch1 rose {-late * 1e9:.3g} ns before PHI2 fell")
-    # A channel that does not follow 100 x its input gives no figure, as before, unless its gain
-    # lies outside the function rows' band, where the figure itself fails them (a planted Cfb
-    # fault then reads as a miss, not as a bench that could not run); inside the band the old
-    # refusal stands, so no channel passes that failed before.
     out = _powered(run, must_work=False, d={k: v[t <= run.param("tend")] for k, v in d.items()},
                    periods=1)
-    if not out["follows"] and FUNCTION_BAND_DB[0] <= out["gain_db"] <= FUNCTION_BAND_DB[1]:
-        raise BenchError(f"channel: the output does not follow 100 x the input at the end, with a "
-                         f"gain of {out['gain_db']:.3f} dB")
+    refuse_unfollowing(out, function_band())
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out

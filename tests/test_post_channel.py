@@ -1,0 +1,44 @@
+"""The channel bench's refusal (lfp.post.refuse_unfollowing) and the function band it reads from
+the locked limits: known answers, a gain on each side of the band, a missing or garbled file."""
+import pytest
+
+from lfp import post
+
+
+def test_band_from_the_lock():
+    assert post.function_band() == (39.0, 41.0)
+
+
+def test_band_missing_or_garbled(tmp_path):
+    with pytest.raises(post.BenchError, match="cannot read"):
+        post.function_band(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\nname = ")
+    with pytest.raises(post.BenchError, match="cannot read"):
+        post.function_band(bad)
+    two = tmp_path / "two.toml"
+    two.write_text('[[spec]]\nname = "function"\nmin = 39.0\nmax = 41.0\n'
+                   '[[spec]]\nname = "function_tt"\nmin = 38.0\nmax = 41.0\n')
+    with pytest.raises(post.BenchError, match="not one band"):
+        post.function_band(two)
+    nomax = tmp_path / "nomax.toml"
+    nomax.write_text('[[spec]]\nname = "function"\nmin = 39.0\n')
+    with pytest.raises(post.BenchError, match="not one band"):
+        post.function_band(nomax)
+
+
+@pytest.mark.parametrize("gain", [39.8, 39.0, 41.0])
+def test_not_following_inside_the_band_is_refused(gain):
+    with pytest.raises(post.BenchError, match="does not follow"):
+        post.refuse_unfollowing({"follows": 0, "gain_db": gain}, (39.0, 41.0))
+
+
+@pytest.mark.parametrize("gain", [33.9, 38.99, 41.01, 46.0])
+def test_not_following_outside_the_band_keeps_its_figure(gain):
+    out = {"follows": 0, "gain_db": gain}
+    assert post.refuse_unfollowing(out, (39.0, 41.0)) is out
+
+
+def test_following_keeps_its_figure():
+    out = {"follows": 1, "gain_db": 39.8}
+    assert post.refuse_unfollowing(out, (39.0, 41.0)) is out
