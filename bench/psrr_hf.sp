@@ -15,6 +15,9 @@ ren en_s en 1k
 .include inc/loads.sp
 vdd1 vdd 0 dc {vdd} sin({vdd} {vsup} {fs1})
 xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lfp_channel
+* Max step 100 ns, ten points a period of the 1 MHz tone: at tt the same figures as with 25 ns
+* (gain 38.982 against 38.982 dB, rejection 102.50 against 102.48 dB) in a third of the time
+* (notes/runtime.md).
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,7 +25,7 @@ set wr_vecnames
 op
 wrdata op.txt v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
 save v(outp) v(outn)
-tran 10n 1.5m 0 25n
+tran 10n 1.5m 0 100n
 wrdata tran.txt v(outp) v(outn)
 .endc
 .end
