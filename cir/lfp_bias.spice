@@ -13,11 +13,13 @@
 *
 * vcm, vclamp: ratio taps of a res_high_po string across vdd (36 equal segments), switched off with en:
 *   vcm = 15/36 * vdd: runs give 0.748 V at tt, 0.710 V at ss (1.71 V), 0.785 V at ff (1.89 V)
-*   vclamp = 24/36 * vdd: 1.20 V at tt; vclamp - vcm = 9/36 * vdd = 0.43 (ss) .. 0.47 V (ff).
-*   A first cut at 22/36 left the OTA's clamp PMOS leaking 0.2-0.5 uA per side in normal operation;
-*   their flicker noise, injected into the stage-1 nodes, took the noise at tt 70 C from 47 to
-*   82 nV/rtHz. Two more segments cut the leak about fivefold; the clamps still take the tail
-*   current once gp/gn pass about 1.2 V.
+*   vclamp = 23/36 * vdd: 1.15 V at tt; vclamp - vcm = 8/36 * vdd = 0.38 (1.71 V) .. 0.42 V (1.89 V).
+*   A first cut at 22/36 left the OTA's clamp PMOS leaking 0.2-0.5 uA per side in normal operation
+*   (an earlier OTA); their flicker noise, injected into the stage-1 nodes, took the noise at tt
+*   70 C from 47 to 82 nV/rtHz. 24/36 cut the leak, but at (ss, 1.71 V, 0 C, res low) it left
+*   vclamp 0.57 V under vdd: the clamps could not take the tail current before the tail mirror ran
+*   out of room, and the OTA held its latched state from power-up. 23/36: the channel starts and
+*   works there, and the noise bench reads within 1 % of 24/36 (tt 70 C: 0.833 against 0.828 uVrms).
 * A ratio of like resistors holds over process and temperature, which a bias-current-times-R
 * reference (moving as 1/R) would not. Both drive gates only (tap impedance about 0.4 Mohm).
 *
@@ -77,7 +79,7 @@ xmse sd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 * ---- vcm / vclamp string: 36 equal segments of res_high_po w=0.35 -------------------------------------
 * xpstr: supply switch of the string, on with en high (gate enb); Ron of some kohm against 1.8 Mohm
 xpstr stop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* segments k = 1..36 from vss; vcm at the top of segment 15, vclamp at the top of segment 24;
+* segments k = 1..36 from vss; vcm at the top of segment 15, vclamp at the top of segment 23;
 * about 50 kohm each so the string takes about 1 uA at tt
 xs1  vss    s1     vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs2  s1     s2     vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -101,9 +103,9 @@ xs19 s18    s19    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs20 s19    s20    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs21 s20    s21    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs22 s21    s22    vss sky130_fd_pr__res_high_po w=0.35 l=50
-xs23 s22    s23    vss sky130_fd_pr__res_high_po w=0.35 l=50
-xs24 s23    vclamp vss sky130_fd_pr__res_high_po w=0.35 l=50
-xs25 vclamp s25    vss sky130_fd_pr__res_high_po w=0.35 l=50
+xs23 s22    vclamp vss sky130_fd_pr__res_high_po w=0.35 l=50
+xs24 vclamp s24    vss sky130_fd_pr__res_high_po w=0.35 l=50
+xs25 s24    s25    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs26 s25    s26    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs27 s26    s27    vss sky130_fd_pr__res_high_po w=0.35 l=50
 xs28 s27    s28    vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -10,7 +10,7 @@
 *   left-half-plane zero near the output pole (Miller compensation with a nulling resistor: the lecture
 *   "Effect of Zeros", nulling-resistor section). Rz is the same res_high_po as the bias resistor, so
 *   gm2*Rz holds over process and temperature.
-* Clamp: two low-Vt PMOS from the tail node (gates at vclamp = 2/3 VDD = vcm + 0.43..0.47 V) into
+* Clamp: two low-Vt PMOS from the tail node (gates at vclamp = 23/36 VDD = vcm + 0.38..0.42 V) into
 *   x1p/x1n. Off in normal operation (tail below vclamp); when gp/gn go high the tail rises,
 *   the clamps take the tail current into both load nodes, stage 2 pulls op/on down and the loop
 *   cannot latch with its inputs high.
@@ -59,10 +59,13 @@ xm6b   s6 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.
 * clamp PMOS (low-Vt, in the pair's well): W/L = 240/0.5 per side (12 fingers of 20 um). With gp/gn at
 * vdd the pair is off and the clamps must carry > 9.1 uA each (the fixed loads) while the tail mirror
 * stays near saturation: at ss 0 C, 1.71 V that is Vsg ~ 0.45 V; a 20/0.5 clamp gave only 6 uA there
-* and the ss .op settled in the latched state. With vclamp at vcm + 0.35 V (the first cut) the clamps
-* leaked 0.2-0.5 uA each in normal operation and their flicker doubled the noise at 70 C; at
-* vcm + 0.45 V the noise bench gives 53 nV/rtHz at tt 70 C. In the bench recover (inputs lifted to
-* 1.6 V) they hold op/on at 0.78 / 0.92 / 0.80 V (tt / ss / ff).
+* and the ss .op settled in the latched state. With vclamp at vcm + 0.35 V (the first cut, an earlier
+* stage 1) the clamps leaked 0.2-0.5 uA each in normal operation and their flicker doubled the noise
+* at 70 C; at vcm + 0.45 V the noise bench gave 53 nV/rtHz at tt 70 C, but at (ss, 1.71 V, 0 C, res
+* low) the clamps then could not take the tail current and the OTA stayed latched from power-up;
+* vclamp at 23/36 of vdd (vcm + 0.40 V at tt, lfp_bias) starts there, 48 nV/rtHz at tt 70 C. In
+* the bench recover (inputs lifted to 1.6 V) they held op/on at 0.78 / 0.92 / 0.80 V (tt / ss / ff,
+* vclamp at 24/36).
 xmc1   x1p vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 xmc2   x1n vclamp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=12 mult=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 

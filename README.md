@@ -90,8 +90,9 @@ transistors (the model's edge residue comes from one capture at code 0); gain 39
 Also: the channel's input impedance at 300 Hz is 12.2 Mohm, -7 deg (`make zin`, tt, 2026-12-25);
 the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area`); the restore
 path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's 1e12 (`make
-restore-off`, notes/restore.md); 3 of 30 mismatch samples at tt trim to codes +5, -11, -2 with
-residues under 43 uV (notes/mismatch.md). Wall times are in notes/runtime.md. The datasheet is
+restore-off`, notes/restore.md); all 30 mismatch samples of `make mismatch` (tt, seed 2026,
+schematic core, vclamp still at 24/36) trim inside the range, codes -13 to +16 (sigma 7.5), worst
+residue 53 uV, trimmed ripple at most 2.2 mVpp (notes/mismatch.md). Wall times are in notes/runtime.md. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ![channel at tt](doc/channel_tt.png)
@@ -190,7 +191,7 @@ they were found):
 | S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner; lfp.trim.wait_time; notes/failures.md (trim settling attempts) |
 | S3 | a late electrode common mode left the channel without gain | the restore path and its detector (cir/lfp_restore.spice, DET in rtl/lfp_ctrl.sv); row latch_recovery (bench recover) at every corner; off-state leakage at ff 70 C (`make restore-off`, notes/restore.md) |
 | S4 | the start of chopping moved the OTA's offset at 0 C | found to be the operating point's tolerance frozen on the OTA's floating inputs (reltol x \|V\| on nodes held only by charge), not a circuit mechanism: scratch runs of 30 samples at tt 0 C with tight tolerances, notes/failures.md; what a tester sees is set by lfp_ctrl's restore window after EN, after which bench ripple captures (bench/ripple_run.sp) |
-| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; met at three crossings; at (ss, 1.71 V, 0 C, res/cap low) the OTA holds its latched state (vclamp too close to vdd), listed in signoff/pending |
+| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; every row met at the four crossings (run of 2026-12-25, 15:47); at (ss, 1.71 V, 0 C, res/cap low) the OTA had held its latched state from power-up with vclamp at 24/36 of vdd, mended with vclamp at 23/36 (cir/lfp_bias.spice, notes/failures.md) |
 | S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
 | P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
 | P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |
@@ -213,10 +214,6 @@ signoff/pending lists every row, part and fault not met or not built, with its r
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
   should enable the channel and change the code with the input quiet.
-- **Crossing (ss, 1.71 V, 0 C, res and cap low)**: the OTA holds its latched state from power-up
-  there (vclamp, a ratio tap of vdd, leaves the clamps no room), so loop, startup and channel give
-  no figure; notes/crossings.md.
-- **Mismatch table**: `make mismatch` ran 3 of its 30 samples (notes/mismatch.md).
 - **CI time**: a whole CI run takes about 100 minutes of the two hours allowed (notes/runtime.md),
   far over the 30 minutes aimed at; the channel's logic at transistor level and the chop edges set
   the cost of every transient.

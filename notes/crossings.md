@@ -3,12 +3,32 @@
 `make crossings`: the benches loop, noise, startup and channel at four crossings of the
 specification's process, supply and temperature (crossings/lfp_crossings.toml), each run as
 `signoff sim crossings/lfp_crossings.toml BENCH --corner C -j 2 --out build/crossings/BENCH.C`,
-once, outside CI, on 2026-12-25 from 01:21 to 03:09, on the extracted core with the schematic
-blocks around it. The working tree changed while it ran, so each line gives the time its bench
-ran: before 02:02 the restore path's first cut (gate at 0 V, three chop periods); from 02:02 the
-replica-biased switch and from 02:07 lfp_ctrl's two windows; the noise bench ran in its
+outside CI, on the extracted core with the schematic blocks around it. Figures read from each
+run's log (build/crossings/BENCH.C.log).
+
+## Run of 2026-12-25, 15:47-16:02 (vclamp at 23/36 of vdd)
+
+The sixteen commands of `make crossings`, started together instead of one after another (a
+script in /tmp; the same command lines), in /work/main with cir/lfp_bias.spice at 23/36 (the
+commit after d07378f). Every row met at every crossing:
+
+| crossing | loop: pm / cm_pm, 0 C; 70 C (deg) | noise 0 / 70 C (uVrms) | startup (us) | channel: function (dB), supply (uA) |
+|---|---|---|---|---|
+| ss_lv_cold_rclow | 103.7 / 63.4; 97.3 / 64.7 | 0.798 / 0.807 | 12.7 | 39.78, 101.9 |
+| ff_lv_hot_rchigh | 95.5 / 69.3; 95.0 / 71.1 | 0.833 / 0.879 | 14.2 | 39.73, 68.7 |
+| ff_hv_cold | 95.1 / 67.9; 95.0 / 68.9 | 0.797 / 0.846 | 15.3 | 39.81, 73.1 |
+| ss_hv_hot | 95.9 / 67.9; 95.7 / 68.2 | 0.767 / 0.813 | 13.8 | 39.81, 93.1 |
+
+Limits: pm >= 55, cm_pm >= 45 deg; noise <= 1.5 uVrms; startup <= 100 us; function 39-41 dB,
+supply current <= 140 uA. The noise bench now holds the logic's outputs as static levels at
+every crossing (bench noise as CI runs it), so ss_hv_hot has its figure too.
+
+## Run of 2026-12-25, 01:21-03:09 (vclamp at 24/36), kept for the record
+
+Run once, one command after another, while the working tree changed, so each line gives the time
+its bench ran: before 02:02 the restore path's first cut (gate at 0 V, three chop periods); from
+02:02 the replica-biased switch and from 02:07 lfp_ctrl's two windows; the noise bench ran in its
 static-level form (no logic, nodesets) at every crossing but ss_hv_hot, where it ran with the logic.
-Figures read from each run's log (build/crossings/BENCH.C.log).
 
 Crossings: ss_lv_cold_rclow = (ss, 1.71 V, 0 C, res and cap low); ff_lv_hot_rchigh = (ff, 1.71 V,
 70 C, res and cap high); ff_hv_cold = (ff, 1.89 V, 0 C); ss_hv_hot = (ss, 1.89 V, 70 C). Loop and
@@ -33,7 +53,7 @@ noise run at 0 and 70 C at each, as their rows do.
 | ss_hv_hot | startup (02:48) | startup | 11.7 us | <= 100 us | met |
 | ss_hv_hot | channel (03:08) | function, supply_current | 39.83 dB, 93.1 uA | 39-41 dB, <= 140 uA | met |
 
-## ss_lv_cold_rclow: the OTA held latched
+## ss_lv_cold_rclow: the OTA held latched (mended)
 
 Every block that misses there misses for one reason, found in scratch runs at that crossing: the
 OTA's clamp gate vclamp, a ratio tap of vdd (24/36), sits only 0.57 V under vdd at 1.71 V, while
@@ -45,8 +65,6 @@ against 94 uA) and the channel does not follow (channel). A mend tried in a scra
 vclamp by a replica of a tail unit and two clamp fingers, at the same distance under the latch edge
 at every corner; its first try read 991 us for the bias start-up at that crossing (limit 100 us),
 but that bench's four copies then shared one input pair, which alone gave 991 us at ss on the
-design as it is (notes/failures.md, start-up bench), so the try is not judged and not in the
-design. The crossing stays in signoff/pending (crossing_ss_lv_cold_rclow) with this reason.
-
-Not run again after the design's later changes; the noise at ss_hv_hot with the bench's present
-form was not run.
+design as it is (notes/failures.md, start-up bench), so the try was not judged and not kept.
+The mend kept (notes/failures.md): vclamp one segment lower on the same string, 23/36 of vdd, which
+leaves the clamps room at that crossing; the table above is its run.

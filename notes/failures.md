@@ -296,3 +296,26 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   pulling them through its junctions while its supply was low. Fix: each copy its own pair of
   10 kOhm legs to the common mode; `signoff sim signoff/lfp.toml startup --corner tt,ss,ff`
   (2026-12-25): 12.1 / 12.9 / 12.0 us.
+
+## The OTA latched from power-up at (ss, 1.71 V, 0 C, res and cap low) (design review, second round, S5)
+
+- **vclamp at 24/36 of vdd left the clamps no room at that crossing.** The OTA's clamps (low-Vt PMOS
+  from the tail node, gates at vclamp) must take the tail current before the tail mirror leaves
+  saturation; at 1.71 V, 0 C, ss and res low, 24/36 put vclamp 0.57 V under vdd, the clamps then
+  needed the tail above what the mirror can reach, and the OTA held its latched state (inputs and
+  outputs near vdd) from power-up: bench loop gave no loop gain at 0 C, startup and channel no
+  figure (notes/crossings.md).
+  Attempt 1 (earlier session, scratch copy, not kept): vclamp placed by a replica of a tail unit and
+  two clamp fingers; its start-up figure came from the start-up bench whose four copies then shared
+  one input pair, so it was never judged.
+  Attempt 2 (2026-12-25, kept): vclamp one segment lower on the same string, 23/36 of vdd
+  (vcm + 0.38 V at 1.71 V, + 0.42 V at 1.89 V). Scratch-copy runs, `signoff sim
+  crossings/lfp_crossings.toml BENCH --corner ss_lv_cold_rclow -j 1` on the extracted core: loop at
+  0 C pm 103.7 deg, cm_pm 63.4 deg (no figure before); startup 12.7 us (none before); channel
+  39.78 dB, 101.9 uA (none before). What the lower gate could cost, the clamps' leakage in normal
+  operation, did not show: noise (`signoff sim signoff/lfp.toml noise`) at tt 70 C 0.833 uVrms
+  against 0.828 with 24/36, ff 70 C 0.823 against 0.819, ss 70 C 0.853 against 0.848; at the
+  crossing (ff, 1.71 V, 70 C, res and cap high) 0.879 against 0.870 uVrms. Loop, loop_rst and
+  recover at tt/ss/ff moved by under 0.5 deg and 0.03 dB (scratch-copy runs); startup reads 12.5 /
+  12.2 / 12.1 us at tt / ss / ff (12.1 / 12.9 / 12.0 before). The four crossings were run again
+  with it, every row met (notes/crossings.md); pending item crossing_ss_lv_cold_rclow removed.

@@ -41,7 +41,7 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
 | recover | 3 | 14 ms |
 | settle | 6 | 4.3 ms at max step 0.2 us |
 | trimstep | 3 | three channels for 4.5 ms |
-| psrr_hf | 3 | 1.5 ms at max step 25 ns |
+| psrr_hf | 3 | 1.5 ms at max step 100 ns (25 ns until 2026-12-25, 15:20) |
 | startup | 3 | four channels for 1.3 ms |
 | loop, noise, loop_rst | 6, 6, 3 | AC, noise and operating points, seconds to a minute |
 | logic, flow | 1, 1 | Icarus (seconds); OpenROAD on sky130hd (about 1.5 minutes) |
@@ -75,3 +75,17 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
   fault checked by the ripple bench's DC test at the three corners, seconds); signoff/lfp_core.toml
   alone took 13 s (`signoff run`, SIGNOFF PASS, 2026-12-25 12:50). A whole run of the final commit
   was not made in this session: from the run above, less recover's 9 ms a corner, about 6000 s.
+- Commit 188bd27 (the end of that session) landed: the project's CI ran `.ci/run` on it in 6840 s
+  (the issues tool's record of the stop; its log is not kept for a run that passed), about 650 s
+  more than the 6188 s above, on another machine and with recover already cut. 360 s under the
+  two hours is too little margin.
+- 2026-12-25, 15:00: the run folders of the 11:05 run (start and end times of each) show the spec
+  check's 45 000 s of ngspice time packed on eight cores for 5773 s: ripple 13 233 s (24 runs),
+  psrr 12 139 s (24), psrr_hf 3 697 s (3), trimstep 3 485 s (3), model 2 478 s (4 samples, 3
+  nominal), settle 2 014 s, recover 2 005 s, startup 1 549 s, gain 1 524 s, channel 802 s, the
+  rest under 200 s. The eight cores were busy to the end but for the last 900 s, when only
+  trimstep and recover ran. The sample counts are the specification's; only a run's own length
+  can be cut. psrr_hf's max step went from 25 to 100 ns, ten points a period of its 1 MHz tone:
+  at tt (`signoff sim signoff/lfp.toml psrr_hf --corner tt -j 1`, in a scratch copy, 2026-12-25)
+  410 s with six other runs on the machine, gain 38.982 dB and rejection 102.50 dB against
+  38.982 and 102.48 dB from the CI run's 1199 s at 25 ns.
