@@ -15,7 +15,7 @@
 *   vcm = 15/36 * vdd: runs give 0.748 V at tt, 0.710 V at ss (1.71 V), 0.785 V at ff (1.89 V)
 *   vclamp = 23/36 * vdd: 1.15 V at tt; vclamp - vcm = 8/36 * vdd = 0.38 (1.71 V) .. 0.42 V (1.89 V).
 *   A first cut at 22/36 left the OTA's clamp PMOS leaking 0.2-0.5 uA per side in normal operation
-*   (an earlier OTA); their flicker noise, injected into the stage-1 nodes, took the noise at tt
+*   (an earlier state of the design); their flicker noise, injected into the stage-1 nodes, took the noise at tt
 *   70 C from 47 to 82 nV/rtHz. 24/36 cut the leak, but at (ss, 1.71 V, 0 C, res low) it left
 *   vclamp 0.57 V under vdd: the clamps could not take the tail current before the tail mirror ran
 *   out of room, and the OTA held its latched state from power-up. 23/36: the channel starts and

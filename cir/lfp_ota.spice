@@ -59,8 +59,8 @@ xm6b   s6 vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.
 * clamp PMOS (low-Vt, in the pair's well): W/L = 240/0.5 per side (12 fingers of 20 um). With gp/gn at
 * vdd the pair is off and the clamps must carry > 9.1 uA each (the fixed loads) while the tail mirror
 * stays near saturation: at ss 0 C, 1.71 V that is Vsg ~ 0.45 V; a 20/0.5 clamp gave only 6 uA there
-* and the ss .op settled in the latched state. With vclamp at vcm + 0.35 V (the first cut, an earlier
-* stage 1) the clamps leaked 0.2-0.5 uA each in normal operation and their flicker doubled the noise
+* and the ss .op settled in the latched state. With vclamp at vcm + 0.35 V (the first cut, in an earlier
+* state of the design) the clamps leaked 0.2-0.5 uA each in normal operation and their flicker doubled the noise
 * at 70 C; at vcm + 0.45 V the noise bench gave 53 nV/rtHz at tt 70 C, but at (ss, 1.71 V, 0 C, res
 * low) the clamps then could not take the tail current and the OTA stayed latched from power-up;
 * vclamp at 23/36 of vdd (vcm + 0.40 V at tt, lfp_bias) starts there, 48 nV/rtHz at tt 70 C. In

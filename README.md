@@ -50,9 +50,10 @@ Corners of the specification: tt (1.80 V, 27 C), ss (1.71 V, 0 C, res/cap high),
 res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismatch rows run 8 fixed
 seeds at each corner. Each figure names its source and run:
 
-- **CI**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 11:05 (commit 278d617),
-  that is `signoff run` on both configurations on the **extracted core** with the schematic blocks
-  around it; figures read from its run folders (build/signoff/lfp/spec/);
+- **CI**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 16:03 (commit f8f6ef9,
+  vclamp at 23/36), that is `signoff run` on both configurations on the **extracted core** with
+  the schematic blocks around it; exit 0 in 7022 s; figures read from its run folders
+  (build/signoff/lfp/spec/);
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C` on 2026-12-25, extracted core.
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the
@@ -61,31 +62,31 @@ specification defines it.
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.81 | met, CI |
-| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.23 / 5.15 | 7.03 / 6.42 | 4.05 / 4.00 | met, CI |
+| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.25 / 5.19 | 7.06 / 6.47 | 4.07 / 4.04 | met, CI |
 | DM phase margin (0/70 C) | >= 55 deg | 95.9 / 95.5 | 101.2 / 96.3 | 95.5 / 95.4 | met, CI |
-| CM phase margin (0/70 C) | >= 45 deg | 67.5 / 68.2 | 69.5 / 70.6 | 65.0 / 65.4 | met, CI |
-| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.78 / 0.83 | 0.84 / 0.85 | 0.77 / 0.82 | met, CI |
-| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.69 | 1.39 | 2.62 | met, CI (worst seed) |
+| CM phase margin (0/70 C) | >= 45 deg | 67.6 / 68.3 | 69.5 / 70.7 | 65.1 / 65.5 | met, CI |
+| input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.79 / 0.83 | 0.85 / 0.85 | 0.77 / 0.82 | met, CI |
+| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.71 | 1.37 | 2.52 | met, CI (worst seed) |
 | supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 97.4 | 98.4 | 91.3 | met, CI (worst seed) |
 | supply current (tt only) | <= 140 uA | 80.8 uA | - | - | met, CI |
-| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.81 | 39.77 | 39.81 | met, CI |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.1 | 12.9 | 12.0 | met, sim (the bench's copies on their own inputs; the CI run's copies shared one pair and read 461 / 991 us, notes/failures.md) |
+| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.75 | 39.81 | met, CI |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 | 12.2 | 11.7 | met, CI |
 | model agreement, trimmed ripple, 4 seeds at tt | <= 1 | 0.27 (worst) | - | - | met, CI |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | - | - | met, CI (Icarus) |
 | flow: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | 14.42 / 0.148 ns, 0 | - | - | met, CI (OpenROAD, slow and fast corners, 5% derate) |
-| core_pm: the drawn core alone (0/70 C) | >= 55 deg | see signoff/lfp_core.toml's run | | | CI |
-| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 83.6 / 68.0 | 94.8 / 69.6 | 81.2 / 65.5 | met, CI |
-| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.79 | 39.81 | met, sim (the 5 ms bench; the CI run's 14 ms bench read 39.81 / 39.78 / 39.82) |
-| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 0.93 % | 23.8 % | 1.41 % | CI; ss pending (Open items) |
-| stretch: supply rejection at 1 MHz | >= 40 dB | 102.5 | 115.3 | 107.8 | met, CI |
-| stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 4.7-41.8 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by 2 of 4 seeds (stretch, gates nothing) |
+| core_pm: the drawn core alone (0/70 C) | >= 55 deg | 96.1 / 95.6 | 101.4 / 96.4 | 95.7 / 95.6 | met, CI (signoff/lfp_core.toml) |
+| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 83.5 / 68.1 | 94.6 / 69.6 | 81.1 / 65.6 | met, CI |
+| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.78 | 39.80 | met, CI |
+| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 0.83 % | 23.7 % | 1.55 % | CI; ss pending (Open items) |
+| stretch: supply rejection at 1 MHz | >= 40 dB | 103.7 | 118.8 | 110.0 | met, CI |
+| stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 16.5-32.6 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by all 4 seeds (stretch, gates nothing) |
 
-The model against the transistors (bench model, CI, tt, seeds 1-4): the same trim code in all four
-seeds (2, 3, -9, -5); trimmed ripple 0.15-0.98 mVpp on the model against 0.86-1.69 mVpp on the
-transistors (the model's edge residue comes from one capture at code 0); gain 39.54-39.59 dB against
-39.83 dB on the gain bench; noise 0.86-0.88 uVrms against 0.78-0.85; supply rejection 72-79 dB at
-100 Hz against 97-104 dB on the transistors: the model's in-band supply term is pessimistic by about
-25 dB (doc/datasheet.md).
+The model against the transistors (bench model, CI, tt, seeds 1-4): the same trim code in three
+of the four seeds (2, 3, -5; seed 3: -8 on the model, -9 on the transistors); trimmed ripple
+0.23-1.01 mVpp on the model against 0.87-1.71 mVpp on the transistors (the model's edge residue
+comes from one capture at code 0); gain 39.54-39.57 dB against 39.83 dB on the gain bench; noise
+0.87-0.88 uVrms against 0.77-0.85; supply rejection 71-78 dB at 100 Hz against 97-103 dB on the
+transistors: the model's in-band supply term is pessimistic by about 25 dB (doc/datasheet.md).
 
 Also: the channel's input impedance at 300 Hz is 12.2 Mohm, -7 deg (`make zin`, tt, 2026-12-25);
 the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area`); the restore
@@ -204,16 +205,17 @@ they were found):
 
 signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
 
-- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (23.8 % in the
+- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (23.7 % in the
   CI run): the bench's reference channels start from an operating point that ngspice reaches only
   by its transient fallback, so the settled value they stand for is not settled. Three attempts are recorded in
   notes/failures.md (trim settling); the third, from power-up, showed that a channel powered up
   with a large trim code is not settled after the short restore window that follows EN
-  (power_up_with_code, pending).
+  (power_up_with_code, pending; the datasheet's enable sequence writes a stored code after EN).
 - **The restore window samples the input**: whatever the input holds during the window (after EN,
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
   should enable the channel and change the code with the input quiet.
-- **CI time**: a whole CI run takes about 100 minutes of the two hours allowed (notes/runtime.md),
-  far over the 30 minutes aimed at; the channel's logic at transistor level and the chop edges set
-  the cost of every transient.
+- **CI time**: the whole CI run took 7022 s (2026-12-25 16:03, this machine), close to the two hours
+  allowed and far over the 30 minutes aimed at (notes/runtime.md); the sample counts are the
+  specification's, and the channel's logic at transistor level and the chop edges set the cost of
+  every transient.

@@ -10,8 +10,8 @@ lfp_core, extracted by Magic with its wiring capacitance, and the schematic bloc
 sample). Runs:
 
 - **CI**: `.ci/run` in a fresh clone, that is `signoff run signoff/lfp.toml` and
-  `signoff run signoff/lfp_core.toml`, started 2026-12-25 11:05 at commit 278d617; figures
-  read from build/signoff/lfp/spec/ of that run;
+  `signoff run signoff/lfp_core.toml`, started 2026-12-25 16:03 at commit f8f6ef9 (exit 0);
+  figures read from build/signoff/lfp/spec/ of that run;
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C`, 2026-12-25, extracted (named where used);
 - **zin**: `make zin` (`signoff sim runs/lfp_runs.toml zin --corner tt`), 2026-12-25, extracted;
 - **area**: `make area` (lfp/area.py) and the drawn core's box from `make layout`.
@@ -35,6 +35,10 @@ to PHI1 and synchronised or sampled inside lfp_ctrl.
 Supply 1.71-1.89 V; 0-70 C. The specification's corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C,
 resistors and capacitors high), ff (1.89 V, 70 C, resistors and capacitors low); rows marked
 0/70 C also run at both temperatures at each corner; mismatch rows run 8 fixed seeds a corner.
+The four crossings (ss at 1.71 V, 0 C with resistors and capacitors low; ff at 1.71 V, 70 C, high;
+ff at 1.89 V, 0 C; ss at 1.89 V, 70 C) were run once outside CI with benches loop, noise, startup
+and channel (`make crossings`' commands, 2026-12-25 15:47, extracted): every row met
+(notes/crossings.md).
 
 ## Performance
 
@@ -44,19 +48,19 @@ seeds for ripple and supply rejection); margin is to the limit at the worst corn
 | row | limit | tt | ss | ff | margin |
 |---|---|---|---|---|---|
 | gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.81 | 0.81 dB |
-| settling to 1 % after a chop edge | <= 40 us | 5.23 | 7.03 | 4.05 | 33 us |
+| settling to 1 % after a chop edge | <= 40 us | 5.25 | 7.06 | 4.07 | 33 us |
 | DM phase margin, 10 pF | >= 55 deg | 95.5 | 96.3 | 95.4 | 40 deg |
-| CM phase margin | >= 45 deg | 67.5 | 69.5 | 65.0 | 20 deg |
+| CM phase margin | >= 45 deg | 67.6 | 69.5 | 65.1 | 20 deg |
 | input-referred noise 1-300 Hz (estimate from .noise) | <= 1.5 uVrms | 0.83 | 0.85 | 0.82 | 0.65 uVrms |
-| ripple, input shorted, trimmed at 27 C, worst of 0/70 C | <= 60 mVpp | 1.69 | 1.39 | 2.62 | 57 mVpp |
+| ripple, input shorted, trimmed at 27 C, worst of 0/70 C | <= 60 mVpp | 1.71 | 1.37 | 2.52 | 57 mVpp |
 | supply rejection 100 Hz-1 kHz, input-referred | >= 60 dB | 97.4 | 98.4 | 91.3 | 31 dB |
 | supply current | <= 140 uA (tt) | 80.8 uA | 64.6 uA | 108.8 uA | 59 uA at tt |
-| gain from power-up, 2 mV 300 Hz | 39-41 dB | 39.81 | 39.77 | 39.81 | 0.77 dB |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.1 | 12.9 | 12.0 | 87 us (sim) |
-| supply rejection at 1 MHz (stretch) | >= 40 dB | 102.5 | 115.3 | 107.8 | 62 dB |
-| trim settling, 3.7 ms after a full-scale code change | <= 10 % | 0.93 % | 23.8 % | 1.41 % | open at ss |
-| DM / CM margin with the restore path closed | >= 55 / 45 deg | 83.6 / 68.0 | 94.8 / 69.6 | 81.2 / 65.5 | 26 / 20 deg |
-| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.79 | 39.81 | 0.79 dB (sim, 5 ms bench) |
+| gain from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.75 | 39.81 | 0.75 dB |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 | 12.2 | 11.7 | 87 us |
+| supply rejection at 1 MHz (stretch) | >= 40 dB | 103.7 | 118.8 | 110.0 | 64 dB |
+| trim settling, 3.7 ms after a full-scale code change | <= 10 % | 0.83 % | 23.7 % | 1.55 % | open at ss |
+| DM / CM margin with the restore path closed | >= 55 / 45 deg | 83.5 / 68.1 | 94.6 / 69.6 | 81.1 / 65.6 | 26 / 20 deg |
+| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.78 | 39.80 | 0.78 dB |
 
 Supply current at ss and ff is the channel bench's, which the specification bounds at tt only.
 
@@ -66,8 +70,8 @@ Supply current at ss and ff is the channel bench's, which the specification boun
 
 The model (lfp/model.py: Cin/Cfb from the static channel's .ac, the loop gain at fc and the
 crossover from Tian's probe, the edge loss 4 fc tau) with tt seed 1's parameters (bench model, CI
-run) against the gain bench at tt: 39.58 dB on the model, 39.83 dB on the transistors at 100 Hz.
-The model's two loss terms together (loop gain 40.8 at fc, crossover 192 kHz) overstate the loss by
+run) against the gain bench at tt: 39.57 dB on the model, 39.83 dB on the transistors at 100 Hz.
+The model's two loss terms together (loop gain 42.2 at fc, crossover 189 kHz) overstate the loss by
 about 0.25 dB. Below a few hertz the pseudo-resistors' high-pass sets in, which the model leaves out
 (f_hp = 0: their resistance, 1e12 to 1e15 ohm over corners, puts it far under 0.5 Hz).
 
@@ -76,24 +80,24 @@ about 0.25 dB. Below a few hertz the pseudo-resistors' high-pass sets in, which 
 ![noise](noise.png)
 
 Input-referred density (model, tt seed 1's parameters): the static channel's density fitted as
-S(f) = s_white^2 (1 + f_corner / f), s_white = 41.4 nV/rtHz and f_corner = 2.1 kHz (sources,
+S(f) = s_white^2 (1 + f_corner / f), s_white = 41.8 nV/rtHz and f_corner = 2.15 kHz (sources,
 switches and OTA together), folded by chopping with 8 / (pi^2 k^2) to 46 nV/rtHz in band:
-0.86 uVrms from 1 to 300 Hz. The transistors' estimate (bench noise, CI, the same folding from the
-channel's .noise): 0.78-0.85 uVrms over corners and 0/70 C. Out of band the plot shows the static
+0.87 uVrms from 1 to 300 Hz. The transistors' estimate (bench noise, CI, the same folding from the
+channel's .noise): 0.77-0.85 uVrms over corners and 0/70 C. Out of band the plot shows the static
 density, which chopping does not fold.
 
 ## Ripple against trim code
 
 ![ripple against code](ripple_code.png)
 
-Signed ripple at the output against the trim code: the model (offset -0.21 mV and step 103.8 uV a
+Signed ripple at the output against the trim code: the model (offset -0.23 mV and step 105.1 uV a
 code from DC runs of the same seed with the restore path closed) and the transistors' captures of
-the trim search (tt seed 1, CI run: codes 0, 8 and 2, code 2 chosen; the model's own code is 2 as
-well). Over the four seeds the model and the transistors chose the same code each time; the
-trimmed peak-to-peak ripple is 0.15-0.98 mVpp on the model and 0.86-1.69 mVpp on the transistors,
-an agreement of 0.08-0.27 against the limit of 1 (row model_agreement). The residual input offset
-after trim on the model (stretch row, 10 uV): 0.03 uV at the nominal corners, 4.7 to 41.8 uV over
-the four seeds.
+the trim search (tt seed 1, CI run: codes 0, 8, 2 and 3, code 2 chosen; the model's own code is 2
+as well). Over the four seeds the model and the transistors chose the same code in three (seed 3:
+-8 on the model, -9 on the transistors); the trimmed peak-to-peak ripple is 0.23-1.01 mVpp on the
+model and 0.87-1.71 mVpp on the transistors, an agreement of 0.08-0.27 against the limit of 1 (row
+model_agreement). The residual input offset after trim on the model (stretch row, 10 uV): 0.03 uV
+at the nominal corners, 16.5 to 32.6 uV over the four seeds, all over the stretch limit.
 
 ## Supply rejection against frequency
 
@@ -101,8 +105,8 @@ the four seeds.
 
 Input-referred supply rejection: the model (in band, the static channel's supply transfer at fc
 times 2/pi; out of band, its transfer at the frequency) against the psrr bench at 100 Hz and 1 kHz
-(tt seed 1) and the psrr_hf bench at 1 MHz (tt, nominal). The model reads 75-79 dB in band where
-the transistors give 97-104 dB: its in-band term is pessimistic by about 25 dB (chopping does not
+(tt seed 1) and the psrr_hf bench at 1 MHz (tt, nominal). The model reads 71-78 dB in band over the four seeds where
+the transistors give 97-103 dB: its in-band term is pessimistic by about 25 dB (chopping does not
 carry the static transfer at fc into the band as fully as the model assumes), so the datasheet's
 figures are the transistors' rows; the model's curve bounds it from below.
 
@@ -124,14 +128,23 @@ pulses on the simulator's own points). An electrode of 10 kOhm loses 0.08% of it
 
 ## Start-up and enable
 
-Bias start-up (bench startup, sim, 2026-12-25, extracted core): the supply current within 5% of its
-final value 12.1 / 12.9 / 12.0 us (tt / ss / ff) after the supply reaches 95% on a 10 us ramp, or
+Bias start-up (bench startup, CI, extracted core): the supply current within 5% of its
+final value 12.5 / 12.2 / 11.7 us (tt / ss / ff) after the supply reaches 95% on a 10 us ramp, or
 after EN crosses VDD/2; on a 1 ms ramp it has started before the supply reaches 95%. From power-up
 with every node at 0 V, the channel follows its input 0.75 ms after EN at every corner (bench
 channel, CI): lfp_ctrl synchronises EN on two PHI1 rises, then closes the restore path for three
 chop periods. After a trim code change the procedure waits 13 chop periods (3.25 ms). When EN falls
 in a PHI2 phase, ch2 falls at once and ch1 rises only after PHI2 has fallen (1.0-2.3 ns after it at
 the three corners, bench channel, CI).
+
+**A stored trim code.** Raise EN with TRIM at 0, and write the stored code once the channel runs
+(0.75 ms after EN or later): lfp_ctrl then closes its restore path for 12 chop periods and the
+output is within the row trim_settle's 10 % 3.7 ms after the code at tt and ff, not at ss (bench
+trimstep, whose stepped channel does exactly this; the row is open at ss). A channel enabled with a large code already on TRIM gets only the
+three periods that follow EN and keeps ripple that decays with the pseudo-resistors' time
+constant, seconds: 8.97 mV of signed ripple at tt 4 ms after power-up with code +31, against
+3.25 mV settled (a scratch variant of bench trimstep, extracted, 2026-12-25; listed as open in
+signoff/pending, power_up_with_code).
 
 ## Trim procedure, as a tester runs it
 

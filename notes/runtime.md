@@ -89,3 +89,13 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
   at tt (`signoff sim signoff/lfp.toml psrr_hf --corner tt -j 1`, in a scratch copy, 2026-12-25)
   410 s with six other runs on the machine, gain 38.982 dB and rejection 102.50 dB against
   38.982 and 102.48 dB from the CI run's 1199 s at 25 ns.
+- 2026-12-25 16:03, `.ci/run` in a fresh clone with an empty HOME at commit f8f6ef9 (psrr_hf at
+  100 ns, vclamp at 23/36): exit 0 in 7022 s; spec 6465 s (20 of 21 items, trim_settle at ss
+  pending), faults 549 s (4 of 4), signoff/lfp_core.toml SIGNOFF PASS. One scratch run (trimstep at
+  ss, 26 minutes, one core) shared the machine for its first part. Every bench ran 15-25 % longer
+  than in the 11:05 run (psrr 14 557 s of ngspice time against 12 139 s; ripple 15 206 against
+  13 233), with no change to their decks but psrr_hf's: the machine itself was slower. Checked
+  after it: bench channel at tt, the design before and after the vclamp change side by side on the
+  otherwise idle machine, 292.2 and 292.5 s (against 268 s in the 11:05 CI run with seven other
+  runs beside it). The ngspice time summed over the run is 47 200 s, about 2 000 s under the
+  11:05 run's once the slower machine is allowed for; the last 1 000 s were again trimstep alone.
