@@ -9,22 +9,23 @@ def test_band_from_the_lock():
     assert post.function_band() == (39.0, 41.0)
 
 
-def test_band_missing_or_garbled(tmp_path):
+def test_band_missing_file(tmp_path):
     with pytest.raises(post.BenchError, match="cannot read"):
         post.function_band(tmp_path / "none.toml")
-    bad = tmp_path / "bad.toml"
-    bad.write_text("[[spec]\nname = ")
-    with pytest.raises(post.BenchError, match="cannot read"):
-        post.function_band(bad)
-    two = tmp_path / "two.toml"
-    two.write_text('[[spec]]\nname = "function"\nmin = 39.0\nmax = 41.0\n'
-                   '[[spec]]\nname = "function_tt"\nmin = 38.0\nmax = 41.0\n')
-    with pytest.raises(post.BenchError, match="not one band"):
-        post.function_band(two)
-    nomax = tmp_path / "nomax.toml"
-    nomax.write_text('[[spec]]\nname = "function"\nmin = 39.0\n')
-    with pytest.raises(post.BenchError, match="not one band"):
-        post.function_band(nomax)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\nname = ", "cannot read"),
+    ('[[spec]]\nname = "function"\nmin = 39.0\nmax = 41.0\n'
+     '[[spec]]\nname = "function_tt"\nmin = 38.0\nmax = 41.0\n', "not one band"),
+    ('[[spec]]\nname = "function"\nmin = 39.0\n', "not one band"),
+    ('[[spec]]\nname = "gain"\nmin = 39.0\nmax = 41.0\n', "not one band"),
+])
+def test_band_garbled_ambiguous_or_incomplete(tmp_path, text, message):
+    f = tmp_path / "limits.toml"
+    f.write_text(text)
+    with pytest.raises(post.BenchError, match=message):
+        post.function_band(f)
 
 
 @pytest.mark.parametrize("gain", [39.8, 39.0, 41.0])

@@ -192,7 +192,7 @@ they were found):
 | S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner; lfp.trim.wait_time; notes/failures.md (trim settling attempts) |
 | S3 | a late electrode common mode left the channel without gain | the restore path and its detector (cir/lfp_restore.spice, DET in rtl/lfp_ctrl.sv); row latch_recovery (bench recover) at every corner; off-state leakage at ff 70 C (`make restore-off`, notes/restore.md) |
 | S4 | the start of chopping moved the OTA's offset at 0 C | found to be the operating point's tolerance frozen on the OTA's floating inputs (reltol x \|V\| on nodes held only by charge), not a circuit mechanism: scratch runs of 30 samples at tt 0 C with tight tolerances, notes/failures.md; what a tester sees is set by lfp_ctrl's restore window after EN, after which bench ripple captures (bench/ripple_run.sp) |
-| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; every row met at the four crossings (run of 2026-12-25, 15:47); at (ss, 1.71 V, 0 C, res/cap low) the OTA had held its latched state from power-up with vclamp at 24/36 of vdd, mended with vclamp at 23/36 (cir/lfp_bias.spice, notes/failures.md) |
+| S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; every row of loop, noise, startup and channel met at the four crossings (run of 2026-12-25, 15:47); at (ss, 1.71 V, 0 C, res/cap low) the OTA had held its latched state from power-up with vclamp at 24/36 of vdd, mended with vclamp at 23/36 (cir/lfp_bias.spice, notes/failures.md) |
 | S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
 | P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
 | P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |

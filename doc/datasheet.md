@@ -37,7 +37,7 @@ resistors and capacitors high), ff (1.89 V, 70 C, resistors and capacitors low);
 0/70 C also run at both temperatures at each corner; mismatch rows run 8 fixed seeds a corner.
 The four crossings (ss at 1.71 V, 0 C with resistors and capacitors low; ff at 1.71 V, 70 C, high;
 ff at 1.89 V, 0 C; ss at 1.89 V, 70 C) were run once outside CI with benches loop, noise, startup
-and channel (`make crossings`' commands, 2026-12-25 15:47, extracted): every row met
+and channel (`make crossings`' commands, 2026-12-25 15:47, extracted): every row of those benches met
 (notes/crossings.md).
 
 ## Performance

@@ -10,7 +10,7 @@ run's log (build/crossings/BENCH.C.log).
 
 The sixteen commands of `make crossings`, started together instead of one after another (a
 script in /tmp; the same command lines), in /work/main with cir/lfp_bias.spice at 23/36 (the
-commit after d07378f). Every row met at every crossing:
+commit after d07378f). Every row of the four benches met at every crossing:
 
 | crossing | loop: pm / cm_pm, 0 C; 70 C (deg) | noise 0 / 70 C (uVrms) | startup (us) | channel: function (dB), supply (uA) |
 |---|---|---|---|---|

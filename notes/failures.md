@@ -318,4 +318,4 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
   crossing (ff, 1.71 V, 70 C, res and cap high) 0.879 against 0.870 uVrms. Loop, loop_rst and
   recover at tt/ss/ff moved by under 0.5 deg and 0.03 dB (scratch-copy runs); startup reads 12.5 /
   12.2 / 12.1 us at tt / ss / ff (12.1 / 12.9 / 12.0 before). The four crossings were run again
-  with it, every row met (notes/crossings.md); pending item crossing_ss_lv_cold_rclow removed.
+  with it, every row of loop, noise, startup and channel met (notes/crossings.md); pending item crossing_ss_lv_cold_rclow removed.
