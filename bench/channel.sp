@@ -12,13 +12,10 @@
 .param vid=2m fin=300 ten=20u tend=5m toff=5.18m
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 vcmi incm 0 pwl(0 0 10u 0.9)
-vsp sp incm dc 0 sin(0 {vid/2} {fin})
-vsn sn incm dc 0 sin(0 {-vid/2} {fin})
-rsp sp inp 10k
-rsn sn inn 10k
+.include inc/electrode.sp
 .include inc/clocks_chop.sp
 vdd vdd 0 pwl(0 0 10u {vdd})
-ven en_s 0 pwl(0 0 {ten+0n} {0.0*vdd} {ten+1n} {0.1*vdd} {ten+2n} {0.2*vdd} {ten+3n} {0.3*vdd} {ten+4n} {0.4*vdd} {ten+5n} {0.5*vdd} {ten+6n} {0.6*vdd} {ten+7n} {0.7*vdd} {ten+8n} {0.8*vdd} {ten+9n} {0.9*vdd} {ten+10n} {1.0*vdd} {toff+0n} {1.0*vdd} {toff+1n} {0.9*vdd} {toff+2n} {0.8*vdd} {toff+3n} {0.7*vdd} {toff+4n} {0.6*vdd} {toff+5n} {0.5*vdd} {toff+6n} {0.4*vdd} {toff+7n} {0.3*vdd} {toff+8n} {0.2*vdd} {toff+9n} {0.1*vdd} {toff+10n} {0.0*vdd})
+.include inc/en_pulse.sp
 ren en_s en 1k
 vt trim_s 0 0
 rt0 trim_s trim0 1k

@@ -11,10 +11,7 @@
 .param vid=2m fin=300 ten=0.2m
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 vcmi incm 0 pwl(0 0 {ten} 0 {ten+1u} 0.9)
-vsp sp incm dc 0 sin(0 {vid/2} {fin})
-vsn sn incm dc 0 sin(0 {-vid/2} {fin})
-rsp sp inp 10k
-rsn sn inn 10k
+.include inc/electrode.sp
 .include inc/clocks_chop.sp
 .include inc/pins.sp
 .include inc/loads.sp

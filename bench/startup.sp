@@ -7,7 +7,7 @@
 * or EN at VDD/2 (c) until the current stays within 5% of the reference; lfp.post startup fails
 * a copy that ends below 90% of the reference, so a dead bias never reads as started.
 .include ../cir/lfp_channel.spice
-.param ten=50u
+.param ten=50u toff=1
 vcmi incm 0 0.9
 * each copy its own electrode pair (10 kOhm a leg to the common mode): copies that shared one
 * pair coupled through it, copy b's slow supply ramp pulling the others' inputs through its
@@ -25,8 +25,8 @@ vddb vddb 0 pwl(0 0 10u 0 1010u {vdd})
 vddc vddc 0 {vdd}
 vddd vddd 0 {vdd}
 vphi2 phi2 0 0
-ven enc_s 0 pwl(0 0 {ten+0n} {0.0*vdd} {ten+1n} {0.1*vdd} {ten+2n} {0.2*vdd} {ten+3n} {0.3*vdd} {ten+4n} {0.4*vdd} {ten+5n} {0.5*vdd} {ten+6n} {0.6*vdd} {ten+7n} {0.7*vdd} {ten+8n} {0.8*vdd} {ten+9n} {0.9*vdd} {ten+10n} {1.0*vdd})
-ren enc_s enc 1k
+.include inc/en_pulse.sp
+ren en_s enc 1k
 rena vdda ena 1k
 renb vddb enb 1k
 rend vddd end 1k
