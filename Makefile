@@ -25,7 +25,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots area logic-sim flow crossings mismatch restore-off zin clean
+.PHONY: all logic layout extracted layout-png test pytest signoff demo sim tables plots area logic-sim flow crossings mismatch restore-off powerup zin clean
 
 all: logic layout extracted
 
@@ -100,6 +100,7 @@ crossings: all
 MISMATCH_SAMPLES := 30
 MISMATCH_SEED := 2026
 MISMATCH_JOBS ?= 3
+POWERUP_JOBS ?= 3
 mismatch: all
 	signoff sim signoff/lfp.toml ripple --corner tt --samples $(MISMATCH_SAMPLES) --schematic \
 	  --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch || echo "== signoff sim exited non-zero; the table lists each sample"
@@ -107,6 +108,9 @@ mismatch: all
 
 restore-off: all
 	signoff sim runs/lfp_runs.toml restore_off --corner ff -j 1 --out build/restore_off
+
+powerup: all
+	signoff sim runs/lfp_runs.toml powerup --corner tt,ss,ff -j $(POWERUP_JOBS) --out build/powerup
 
 zin: all
 	signoff sim runs/lfp_runs.toml zin --corner tt -j 1 --out build/zin

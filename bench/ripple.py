@@ -30,9 +30,14 @@ def capture(folder, code, temp):
     d = deck.run(deck.build(BENCH, params, temp=temp, need=NEED), folder / f"t{temp}_c{code:+d}", "run")
     run = post.Run(d)
     run.check_op(1, 0, 1)
+    return read_capture(d, run.param("tcap"))
+
+
+def read_capture(d, tcap):
+    """The capture a run wrote (capture.txt: outp, outn, phi1, resampled) from tcap on."""
     c = measure.read_wrdata(d / "capture.txt", ["time", "v(outp)", "v(outn)", "v(phi1)"])
     t = c["time"]
-    sel = t >= run.param("tcap")
+    sel = t >= tcap
     fs = 1.0 / float(np.median(np.diff(t)))
     vp, vn = c["v(outp)"][sel], c["v(outn)"][sel]
     return trim.Capture(fs, vp - vn, 0.5 * (vp + vn), c["v(phi1)"][sel])

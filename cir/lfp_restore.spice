@@ -20,19 +20,24 @@
 * differ by the OTA's offset, turn that common-mode current into a differential error that stays
 * at release. With the gate at vgr, the diode voltage of a replica carrying a set current per
 * stack, each switch conducts like the replica: near 0 V across, R = k*Ut/Ir with k about 1.5 (two
-* devices in series), that is 39 Mohm at 1 nA at tt, and the same within about 25 % at ss 0 C and
-* ff 70 C (scratch runs, 10 mV across). Its lag zero with Cfb, 1/(2 pi R Cfb), is at about 40..55 kHz,
-* under the loop crossover (150..250 kHz) by 3x or more (bench loop_rst); the differential settles
-* in R*Cfb, about 4 us, the common mode in R*(Cin + Cp), about 0.5 ms of closed time.
+* devices in series). With the sink below, R is 23..29 Mohm at tt, 69..88 Mohm at ss 0 C and
+* 14..18 Mohm at ff 70 C (gn and gp sides, 10 mV across; a scratch copy of bench restore_off with
+* rst high, 2026-12-25); with the sink at l=10 it was 38..48, 92..118 and 27..33 Mohm. The ss corner
+* stays the slowest because vgr sits only 26 mV above vss there (the replica's vsg near the
+* regular-Vt PMOS threshold at 0 C): the sink runs in triode, short of its current. Its lag zero
+* with Cfb, 1/(2 pi R Cfb), is at about 20..110 kHz, under the loop crossover (150..250 kHz)
+* (bench loop_rst: pm 76.4 / 92.1 / 71.1 deg at tt / ss / ff, 2026-12-25); the differential settles
+* in R*Cfb, a few us, the common mode in R*(Cin + Cp), 0.3 ms of closed time at tt, about 1 ms at ss.
 *
 * Replica: 20 stacks like the switch (10 with their source on op, 10 on on, so vgr follows the
 * outputs' common mode, where the switches' sources sit), diode-connected at vgr, fed by the sink
-* xk1..xk8: eight nfet_01v8 w=0.42 l=10 in series at vbn (about 20 nA at tt, 16 nA at ss 0 C,
-* 28 nA at ff 70 C; l=20 has no valid ss bin at w=0.42), so about 1 nA a stack. w=1.68 (four times
-* the first cut's w=0.42 l=1 per stack) keeps vgr above 50 mV at ss 0 C 1.71 V, where the sink still
-* has room; at tt vgr is about 0.18 V, at ff 70 C about 0.32 V. The replica draws 10 nA from each
-* output, against microamps in the OTA's second stage. In power-down (vbn at vss) the sink is off
-* and rst is low, so rg sits at vdd.
+* xk1..xk8: eight nfet_01v8 w=0.42 l=5 in series at vbn (L = 40; l=10, half the current, until
+* 2026-12-25: the trim's settling at ss, notes/failures.md; eight devices kept so that the
+* mismatch draws of every later device stay the same), so about 2 nA a stack at tt. w=1.68 (four
+* times the first cut's w=0.42 l=1 per stack) keeps vgr off vss: 26 mV at ss 0 C, 95 mV at tt,
+* 0.22 V at ff 70 C (the same scratch runs). The replica draws about 20 nA from each output,
+* against microamps in the OTA's second stage. In power-down (vbn at vss) the sink is off and rst
+* is low, so rg sits at vdd.
 *
 * Gate mux: xgp (pfet, gate rst) holds rg at vdd while rst is low: vsg of the switches is then
 * -1 V or less, deep off (bench restore_off: off resistance at ff 70 C). xgn (nfet, gate rst)
@@ -63,15 +68,15 @@ xrp1 op vgr rmp rmp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 a
 xrp2 rmp vgr vgr rmp sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
 xrn1 on vgr rmn rmn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
 xrn2 rmn vgr vgr rmn sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 m=10 mult=10 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
-* sink: eight w=0.42 l=10 in series at vbn, about 20 nA at tt
-xk1 vgr vbn k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk2 k1 vbn k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk3 k2 vbn k3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk4 k3 vbn k4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk5 k4 vbn k5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk6 k5 vbn k6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk7 k6 vbn k7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xk8 k7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* sink: eight w=0.42 l=5 in series at vbn (l=10 until 2026-12-25: half the current)
+xk1 vgr vbn k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk2 k1 vbn k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk3 k2 vbn k3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk4 k3 vbn k4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk5 k4 vbn k5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk6 k5 vbn k6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk7 k6 vbn k7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xk8 k7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * ---- gate mux: rg = vdd (rst low) or vgr (rst high) -----------------------------------------------
 * minimum size: rg carries only the four switch gates (4 x 0.84 um2, about 30 fF) and no DC current, so a

@@ -37,7 +37,7 @@ each corner and sample and is compared with the transistors on the trimmed rippl
 | lfp_bias | cir/lfp_bias.spice | beta multiplier on res_high_po (current as 1/R^2, gm tracks Rz), start-up, VCM and clamp taps |
 | lfp_chop | cir/lfp_chop.spice | transmission-gate chopper, three sizes (input, feedback, output) |
 | lfp_pseudor | cir/lfp_pseudor.spice | two MOS-bipolar high-Vt PMOS in series, wells on their own sources |
-| lfp_restore | cir/lfp_restore.spice | the restore path beside the pseudo-resistors (op -> gn, on -> gp, about 40 Mohm, its gate biased by a replica) and the detector of a cut-off input pair |
+| lfp_restore | cir/lfp_restore.spice | the restore path beside the pseudo-resistors (op -> gn, on -> gp, about 25 Mohm at tt, its gate biased by a replica) and the detector of a cut-off input pair |
 | lfp_core | cir/lfp_core.spice, layout/ | the drawn core: OTA, CMFB, trim, output chopper; op/on and opx/onx kept apart |
 | lfp_channel | cir/lfp_channel.spice | the top: core, CHin, CHfb, Cin, Cfb (cap_mim_m3_1), pseudo-resistors, bias, logic |
 | lfp_ctrl | rtl/lfp_ctrl.sv | EN synchronised on PHI1; idle and reset are the straight chopper phase; trim and enable straight from the pins; the restore window (3 chop periods after EN, 12 after a trim code change, and while the detector is high), gated by PHI2 |
@@ -205,12 +205,18 @@ they were found):
 
 signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
 
-- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (23.7 % in the
-  CI run): the bench's reference channels start from an operating point that ngspice reaches only
-  by its transient fallback, so the settled value they stand for is not settled. Three attempts are recorded in
-  notes/failures.md (trim settling); the third, from power-up, showed that a channel powered up
-  with a large trim code is not settled after the short restore window that follows EN
-  (power_up_with_code, pending; the datasheet's enable sequence writes a stored code after EN).
+- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (15.1 % in a
+  bench run of 2026-12-25 with the restore switch's replica sink at l=5; 23.7 % before, in the CI
+  run of 16:03). Four attempts are recorded in notes/failures.md (trim settling); the fourth found
+  the cause: the restore switch's resistance at ss 0 C is about three times tt's (the replica's
+  sink has about 26 mV of room there), so twelve chop periods do not settle the inputs' common
+  mode after a full-scale code change.
+- **Power-up with a trim code** (power_up_with_code): after EN the short restore window leaves the
+  OTA inputs' common mode tens of mV from the outputs', which shows as several mV of signed ripple
+  (the sample's mismatch and the code) decaying over seconds, within the ripple row's 60 mVpp but
+  not trimmed (`make powerup`; notes/failures.md, power-up with a trim code). The datasheet's
+  enable sequence and the trim procedure's first step (EN with TRIM at another code, then the
+  code) avoid it.
 - **The restore window samples the input**: whatever the input holds during the window (after EN,
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user

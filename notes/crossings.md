@@ -19,6 +19,11 @@ commit after d07378f). Every row of the four benches met at every crossing:
 | ff_hv_cold | 95.1 / 67.9; 95.0 / 68.9 | 0.797 / 0.846 | 15.3 | 39.81, 73.1 |
 | ss_hv_hot | 95.9 / 67.9; 95.7 / 68.2 | 0.767 / 0.813 | 13.8 | 39.81, 93.1 |
 
+This run was made with the restore switch's replica sink at l=10. The sink at l=5 (about half the
+switch's resistance; notes/failures.md, trim settling attempt 4, 2026-12-25 22:00) touches only
+the restore path, which loop, noise and startup hold open (its replica draws about 20 nA from each
+OTA output instead of 10); the crossings were not run again with it.
+
 Limits: pm >= 55, cm_pm >= 45 deg; noise <= 1.5 uVrms; startup <= 100 us; function 39-41 dB,
 supply current <= 140 uA. The noise bench now holds the logic's outputs as static levels at
 every crossing (bench noise as CI runs it), so ss_hv_hot has its figure too.

@@ -203,6 +203,68 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
    its best figure there is none from the kept bench (93.3 % from this variant, whose references
    are not settled).
 
+4. **What the ss figure really measures, and the restore switch at half its resistance (kept).**
+   Scratch copies on the extracted core, `signoff sim signoff/lfp.toml trimstep --corner ss -j 1`,
+   2026-12-25 (stepped / +31 reference / code 0 reference, mV; the landed design read 23.7 % in
+   the CI run of 16:03):
+   | variant | error | stepped | r31 | r0 |
+   |---|---|---|---|---|
+   | lfp_ctrl with the long window also after EN when TRIM is not 0 | 24.6 % | 4.006 | 3.218 | 0.015 |
+   | replica sink at l=5 (kept) | 15.1 % | 3.732 | 3.244 | 0.015 |
+   | the same, with r31 stepped +30 -> +31 and r0 +1 -> 0 at tcode (long windows for both) | 15.4 % | 3.732 | 3.235 | 0.007 |
+   The references read the same whether they get the short window after their operating point or
+   the long one (3.22-3.24 mV): the reason written before this attempt (references not settled
+   from a transient-fallback operating point) does not hold; the stepped channel is what is
+   left unsettled. Cause: the restore switch's resistance at ss. A scratch copy of bench
+   restore_off with rst high (10 mV across, the switches' gate at vgr) gave 92-118 Mohm at ss 0 C
+   against 38-48 at tt and 27-33 at ff 70 C: vgr sits 38 mV above vss at ss 0 C (the replica's
+   vsg is close to the regular-Vt PMOS threshold there), so the replica's sink runs in triode,
+   short of its current, and the common mode's time constant R*(Cin + Cp) is about 1.3 ms against
+   1.5 ms of closed time. The sink at l=5 (twice the current where it has room): 23-29 / 69-88 /
+   14-18 Mohm; pm with the path closed (bench loop_rst) 76.4 / 92.1 / 71.1 deg at tt / ss / ff
+   against 83.6 / 94.8 / 81.2 (limit 55). ss improves from 23.7 to 15.1 %, still over the 10 %.
+   Next: give the sink room at ss 0 C (a replica and switch at a lower current density, or a
+   lower-Vt pair that tracks), so that R at ss comes near tt's; not tried in this session.
+
+## Power-up with a trim code (signoff/pending, power_up_with_code)
+
+The bench: the channel from power-up as bench channel starts it (every node at 0 V, VDD, the
+electrodes' common mode and the trim pins ramping in 10 us, EN at 20 us), input shorted, the
+signed ripple of two chop periods from 3.99 ms; scratch decks on the extracted core at tt first,
+then bench powerup (`make powerup`, runs/lfp_runs.toml), which also runs the trim search for each
+mismatch sample as bench ripple does.
+
+- **What happens.** Without mismatch, code +31 on TRIM at EN (landed design, replica sink l=10):
+  9.04 mV at 4 ms and 8.99 mV at 6 ms against 3.25 mV settled; code 0: -0.006 mV. The OTA inputs'
+  common mode starts at 0.94 V (the electrodes' 0.9 V through Cin as everything ramps) and after
+  the short window sits at 0.776 V against the outputs' 0.732 V; the pseudo-resistors move it in
+  seconds. With mismatch (three samples at tt, trimmed codes +2, +3, -9), EN with the trimmed code
+  on TRIM: +3.84 / -0.45 / -1.68 mV (8.29 / 1.05 / 3.86 mVpp) against -0.031 / +0.040 / -0.031 mV
+  (1.24 / 1.52 / 1.14 mVpp) from each code's operating point; EN with TRIM at 0: +3.31 / -0.96 /
+  +0.07 mV against -0.24 / -0.27 / +0.89. At ss (two samples, codes +2, +3): +15.0 mV (30.7 mVpp)
+  and -1.43 mV; at ff (codes +2, +2): +1.28 and -0.24 mV. So the error is the sample's as well as
+  the code's, and EN with TRIM at 0 is no cure: a tester who raises EN with TRIM at 0 and captures
+  code 0 first reads sample 1 3.55 mV off, 35 codes of the 0.1 mV step.
+- **What settles it: a code change after EN**, which starts lfp_ctrl's long window. EN with TRIM
+  at 0, the trimmed code at 0.8 ms: +0.045 / +0.027 / -0.065 mV against -0.031 / +0.040 / -0.031
+  (tt, the same samples); EN with TRIM at +1, code 0 at 0.8 ms: -0.171 / -0.282 / +0.863 against
+  -0.244 / -0.269 / +0.888. The datasheet's enable sequence and the trim procedure's first step
+  now say so (EN with TRIM at another code, then the code).
+- **Attempt 1 (not landed): the long window also after EN when TRIM is not 0** (a scratch
+  lfp_ctrl: long_w set on the first PHI1 rise of the run with TRIM[4:0] not 0). Code +31 without
+  mismatch: 3.40 mV at 4 ms, 3.45 mV at 6 ms against 3.25 settled (4.6 % of the code's step) at
+  tt; 6.18 mV at ss. Not landed: it leaves code 0 with mismatch unsettled (the error is the
+  sample's too), and every capture of benches ripple and model starts at its own code after an EN
+  toggle and would carry the 3 ms window (five of six captures from 1.8 to 4.05 ms, about 15 000
+  CPU-s more at the last CI's pace, over the two hours of CI). The mend the circuit needs is a
+  long window after every EN (every bench that toggles EN would pay it), or a window that ends
+  when the inputs' common mode has reached the outputs'.
+- **Attempt 2 (kept): the restore switch at about half its resistance** (the replica's sink at
+  l=5; trim settling, attempt 4). tt, the same three samples, EN with the trimmed code on TRIM:
+  +1.27 / -0.12 / -0.77 mV (3.09 / 0.61 / 2.02 mVpp); EN with TRIM at 0: +0.96 / -0.50 / +0.49.
+  About a third of the error is left; not settled.
+- Not yet tried: a third attempt.
+
 ## Operating point of the noise bench (bench noise)
 
 - **The .noise ran around ngspice's transient fallback.** On lfp_channel, the .noise's own operating
