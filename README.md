@@ -50,9 +50,10 @@ Corners of the specification: tt (1.80 V, 27 C), ss (1.71 V, 0 C, res/cap high),
 res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismatch rows run 8 fixed
 seeds at each corner. Each figure names its source and run:
 
-- **CI**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 16:03 (commit f8f6ef9,
-  vclamp at 23/36), that is `signoff run` on both configurations on the **extracted core** with
-  the schematic blocks around it; exit 0 in 7022 s; figures read from its run folders
+- **CI**: `.ci/run` in a fresh clone with an empty HOME, started 2026-12-25 22:23 (commit 7916c72,
+  the restore switch's replica sink at l=5), that is `signoff run` on both configurations on the
+  **extracted core** with the schematic blocks around it; exit 0 in 6256 s; figures read from its
+  run folders
   (build/signoff/lfp/spec/);
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C` on 2026-12-25, extracted core.
 
@@ -61,30 +62,30 @@ specification defines it.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.81 | met, CI |
-| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.25 / 5.19 | 7.06 / 6.47 | 4.07 / 4.04 | met, CI |
-| DM phase margin (0/70 C) | >= 55 deg | 95.9 / 95.5 | 101.2 / 96.3 | 95.5 / 95.4 | met, CI |
-| CM phase margin (0/70 C) | >= 45 deg | 67.6 / 68.3 | 69.5 / 70.7 | 65.1 / 65.5 | met, CI |
+| gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.80 | met, CI |
+| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.26 / 5.19 | 7.05 / 6.47 | 4.05 / 4.04 | met, CI |
+| DM phase margin (0/70 C) | >= 55 deg | 95.9 / 95.5 | 101.2 / 96.3 | 95.5 / 95.5 | met, CI |
+| CM phase margin (0/70 C) | >= 45 deg | 65.4 / 67.4 | 67.7 / 69.3 | 62.8 / 65.0 | met, CI |
 | input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.79 / 0.83 | 0.85 / 0.85 | 0.77 / 0.82 | met, CI |
-| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.71 | 1.37 | 2.52 | met, CI (worst seed) |
-| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 97.4 | 98.4 | 91.3 | met, CI (worst seed) |
+| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.70 | 1.37 | 2.52 | met, CI (worst seed) |
+| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 97.5 | 98.4 | 91.2 | met, CI (worst seed) |
 | supply current (tt only) | <= 140 uA | 80.8 uA | - | - | met, CI |
-| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.75 | 39.81 | met, CI |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 | 12.2 | 11.7 | met, CI |
+| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.76 | 39.81 | met, CI |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 13.1 | 12.7 | 11.3 | met, CI |
 | model agreement, trimmed ripple, 4 seeds at tt | <= 1 | 0.27 (worst) | - | - | met, CI |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | - | - | met, CI (Icarus) |
 | flow: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | 14.42 / 0.148 ns, 0 | - | - | met, CI (OpenROAD, slow and fast corners, 5% derate) |
 | core_pm: the drawn core alone (0/70 C) | >= 55 deg | 96.1 / 95.6 | 101.4 / 96.4 | 95.7 / 95.6 | met, CI (signoff/lfp_core.toml) |
-| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 83.5 / 68.1 | 94.6 / 69.6 | 81.1 / 65.6 | met, CI |
-| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.78 | 39.80 | met, CI |
-| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 0.83 % | 23.7 % | 1.55 % | CI; ss pending (Open items) |
-| stretch: supply rejection at 1 MHz | >= 40 dB | 103.7 | 118.8 | 110.0 | met, CI |
+| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 76.4 / 66.2 | 92.1 / 67.8 | 71.1 / 65.1 | met, CI |
+| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.81 | 39.79 | 39.80 | met, CI |
+| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 1.21 % | 15.1 % | 2.06 % | CI; ss pending (Open items) |
+| stretch: supply rejection at 1 MHz | >= 40 dB | 104.0 | 119.3 | 110.0 | met, CI |
 | stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 16.5-32.6 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by all 4 seeds (stretch, gates nothing) |
 
 The model against the transistors (bench model, CI, tt, seeds 1-4): the same trim code in three
 of the four seeds (2, 3, -5; seed 3: -8 on the model, -9 on the transistors); trimmed ripple
-0.23-1.01 mVpp on the model against 0.87-1.71 mVpp on the transistors (the model's edge residue
-comes from one capture at code 0); gain 39.54-39.57 dB against 39.83 dB on the gain bench; noise
+0.23-1.00 mVpp on the model against 0.84-1.70 mVpp on the transistors (the model's edge residue
+comes from one capture at code 0); gain 39.53-39.57 dB against 39.83 dB on the gain bench; noise
 0.87-0.88 uVrms against 0.77-0.85; supply rejection 71-78 dB at 100 Hz against 97-103 dB on the
 transistors: the model's in-band supply term is pessimistic by about 25 dB (doc/datasheet.md).
 
@@ -93,7 +94,10 @@ the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area
 path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's 1e12 (`make
 restore-off`, notes/restore.md); all 30 mismatch samples of `make mismatch` (tt, seed 2026,
 schematic core, vclamp still at 24/36) trim inside the range, codes -13 to +16 (sigma 7.5), worst
-residue 53 uV, trimmed ripple at most 2.2 mVpp (notes/mismatch.md). Wall times are in notes/runtime.md. The datasheet is
+residue 53 uV, trimmed ripple at most 2.2 mVpp (notes/mismatch.md). After power-up with the trimmed code already on TRIM,
+the signed ripple is off its settled value by up to 4.7 mV (ss; 9.9 mVpp) until the pseudo-resistors
+settle it, and within 0.07 mV with the datasheet's enable sequence (`make powerup`, three samples a
+corner, extracted core, 2026-12-25; power_up_with_code, pending). Wall times are in notes/runtime.md. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ![channel at tt](doc/channel_tt.png)
@@ -149,6 +153,7 @@ make crossings  # outside CI: the shortest benches at the corners' crossings (no
 make mismatch   # outside CI: the trim over 30 mismatch samples at tt (notes/mismatch.md)
 make restore-off  # outside CI: the restore path's off-state leakage at ff 70 C (notes/restore.md)
 make zin        # outside CI: the channel's input impedance at 300 Hz at tt (the datasheet)
+make powerup    # outside CI: the trimmed channel after power-up, three samples a corner (the datasheet)
 python3 -m lfp.trim CAPTURE...   # the trim procedure on capture files, as a tester runs it
 ```
 
@@ -189,12 +194,12 @@ they were found):
 | id | finding | covered by |
 |---|---|---|
 | S1 | every `m=N` device drew one mismatch with the sigma of a single copy | `m=N mult=N` on every multi-copy device, each trim bit's cells as separate instances (cir/); `make mismatch` (30 samples at tt, seed 2026, outside CI): notes/mismatch.md, tests/test_mismatch.py |
-| S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner; lfp.trim.wait_time; notes/failures.md (trim settling attempts) |
+| S2 | a trim change was not settled for seconds | the restore path (cir/lfp_restore.spice) with a replica-biased switch, lfp_ctrl's long restore window after a code change; bench trimstep and row trim_settle at every corner (met at tt and ff, open at ss, pending); lfp.trim.wait_time; after power-up, bench powerup (`make powerup`) and the datasheet's enable sequence (power_up_with_code, pending); notes/failures.md (trim settling attempts, power-up with a trim code) |
 | S3 | a late electrode common mode left the channel without gain | the restore path and its detector (cir/lfp_restore.spice, DET in rtl/lfp_ctrl.sv); row latch_recovery (bench recover) at every corner; off-state leakage at ff 70 C (`make restore-off`, notes/restore.md) |
 | S4 | the start of chopping moved the OTA's offset at 0 C | found to be the operating point's tolerance frozen on the OTA's floating inputs (reltol x \|V\| on nodes held only by charge), not a circuit mechanism: scratch runs of 30 samples at tt 0 C with tight tolerances, notes/failures.md; what a tester sees is set by lfp_ctrl's restore window after EN, after which bench ripple captures (bench/ripple_run.sp) |
 | S5 | the crossings failed where the corners passed | `make crossings` (crossings/lfp_crossings.toml, outside CI): notes/crossings.md; every row of loop, noise, startup and channel met at the four crossings (run of 2026-12-25, 15:47); at (ss, 1.71 V, 0 C, res/cap low) the OTA had held its latched state from power-up with vclamp at 24/36 of vdd, mended with vclamp at 23/36 (cir/lfp_bias.spice, notes/failures.md) |
 | S6 | the noise bench's operating point came from the transient fallback | bench/noise.sp: the analog blocks with the logic's outputs as static levels (the kit's flip-flop cells defeat .noise's operating point) and nodesets, so .op, .noise and .ac converge directly at every corner; lfp.post noise checks gp, gn, op, on, x1p, x1n at each against a settling transient and the inputs' DC condition (5 mV); tests/test_post_noise.py; notes/failures.md |
-| P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound closed by row trim_settle |
+| P2 | bounding Rp alone cannot meet a 20 ms trim settle | not a bound on Rp: the restore path after each code change (S2); pending item pseudor_rp_upper_bound stays open until row trim_settle is met at ss |
 | P3 | a fast-settle switch can make the OTA ring, and its state can be undefined at DC | bench loop_rst (rows pm_restore, cm_pm_restore at every corner, its .op checked as a DC solution); rst gated by PHI2 & run, open at every static .op (lfp.post checks it) |
 | P4 | command benches would keep simulating the schematic core | bench/ripple.py and bench/model.py list lfp_core in `cell`; lfp.deck fails when the netlist lacks a needed cell (tests/test_deck.py::test_build_fails_when_the_netlist_lacks_a_needed_cell); tests/test_config.py |
 | P5 | a model-moving fault in the trim step cannot be caught | planted fault tests/faults/cfb_two_units.patch (Cfb as two units): row function fails at every corner, and bench model's ratio Cin/Cfb, read from its static block run, falls from 98.8 to 49.7 (a trial of that block run at tt); the trim fault is a separate one (tests/faults/trim_sign_swapped.patch, caught by the ripple bench's DC test of the trim) |
@@ -205,9 +210,9 @@ they were found):
 
 signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
 
-- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (15.1 % in a
-  bench run of 2026-12-25 with the restore switch's replica sink at l=5; 23.7 % before, in the CI
-  run of 16:03). Four attempts are recorded in notes/failures.md (trim settling); the fourth found
+- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (15.1 % in the
+  CI run of 2026-12-25 22:23, with the restore switch's replica sink at l=5; 23.7 % with l=10, in
+  the CI run of 16:03). Four attempts are recorded in notes/failures.md (trim settling); the fourth found
   the cause: the restore switch's resistance at ss 0 C is about three times tt's (the replica's
   sink has about 26 mV of room there), so twelve chop periods do not settle the inputs' common
   mode after a full-scale code change.
@@ -221,7 +226,7 @@ signoff/pending lists every row, part and fault not met or not built, with its r
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
   should enable the channel and change the code with the input quiet.
-- **CI time**: the whole CI run took 7022 s (2026-12-25 16:03, this machine), close to the two hours
+- **CI time**: the whole CI run took 6256 s (2026-12-25 22:23, this machine), close to the two hours
   allowed and far over the 30 minutes aimed at (notes/runtime.md); the sample counts are the
   specification's, and the channel's logic at transistor level and the chop edges set the cost of
   every transient.

@@ -10,10 +10,12 @@ lfp_core, extracted by Magic with its wiring capacitance, and the schematic bloc
 sample). Runs:
 
 - **CI**: `.ci/run` in a fresh clone, that is `signoff run signoff/lfp.toml` and
-  `signoff run signoff/lfp_core.toml`, started 2026-12-25 16:03 at commit f8f6ef9 (exit 0);
+  `signoff run signoff/lfp_core.toml`, started 2026-12-25 22:23 at commit 7916c72 (exit 0);
   figures read from build/signoff/lfp/spec/ of that run;
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C`, 2026-12-25, extracted (named where used);
 - **zin**: `make zin` (`signoff sim runs/lfp_runs.toml zin --corner tt`), 2026-12-25, extracted;
+- **powerup**: `make powerup` (`signoff sim runs/lfp_runs.toml powerup --corner tt,ss,ff`),
+  2026-12-25 22:00, extracted, three mismatch samples a corner;
 - **area**: `make area` (lfp/area.py) and the drawn core's box from `make layout`.
 
 ## Pins
@@ -47,20 +49,20 @@ seeds for ripple and supply rejection); margin is to the limit at the worst corn
 
 | row | limit | tt | ss | ff | margin |
 |---|---|---|---|---|---|
-| gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.81 | 0.81 dB |
-| settling to 1 % after a chop edge | <= 40 us | 5.25 | 7.06 | 4.07 | 33 us |
-| DM phase margin, 10 pF | >= 55 deg | 95.5 | 96.3 | 95.4 | 40 deg |
-| CM phase margin | >= 45 deg | 67.6 | 69.5 | 65.1 | 20 deg |
+| gain at 100 Hz | 39-41 dB | 39.83 | 39.84 | 39.80 | 0.80 dB |
+| settling to 1 % after a chop edge | <= 40 us | 5.26 | 7.05 | 4.05 | 33 us |
+| DM phase margin, 10 pF | >= 55 deg | 95.5 | 96.3 | 95.5 | 40 deg |
+| CM phase margin | >= 45 deg | 65.4 | 67.7 | 62.8 | 18 deg |
 | input-referred noise 1-300 Hz (estimate from .noise) | <= 1.5 uVrms | 0.83 | 0.85 | 0.82 | 0.65 uVrms |
-| ripple, input shorted, trimmed at 27 C, worst of 0/70 C | <= 60 mVpp | 1.71 | 1.37 | 2.52 | 57 mVpp |
-| supply rejection 100 Hz-1 kHz, input-referred | >= 60 dB | 97.4 | 98.4 | 91.3 | 31 dB |
+| ripple, input shorted, trimmed at 27 C, worst of 0/70 C | <= 60 mVpp | 1.70 | 1.37 | 2.52 | 57 mVpp |
+| supply rejection 100 Hz-1 kHz, input-referred | >= 60 dB | 97.5 | 98.4 | 91.2 | 31 dB |
 | supply current | <= 140 uA (tt) | 80.8 uA | 64.6 uA | 108.8 uA | 59 uA at tt |
-| gain from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.75 | 39.81 | 0.75 dB |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 | 12.2 | 11.7 | 87 us |
-| supply rejection at 1 MHz (stretch) | >= 40 dB | 103.7 | 118.8 | 110.0 | 64 dB |
-| trim settling, 3.7 ms after a full-scale code change | <= 10 % | 0.83 % | 23.7 % | 1.55 % | open at ss |
-| DM / CM margin with the restore path closed | >= 55 / 45 deg | 83.5 / 68.1 | 94.6 / 69.6 | 81.1 / 65.6 | 26 / 20 deg |
-| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.78 | 39.80 | 0.78 dB |
+| gain from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.76 | 39.81 | 0.76 dB |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 13.1 | 12.7 | 11.3 | 87 us |
+| supply rejection at 1 MHz (stretch) | >= 40 dB | 104.0 | 119.3 | 110.0 | 64 dB |
+| trim settling, 3.7 ms after a full-scale code change | <= 10 % | 1.21 % | 15.1 % | 2.06 % | open at ss |
+| DM / CM margin with the restore path closed | >= 55 / 45 deg | 76.4 / 66.2 | 92.1 / 67.8 | 71.1 / 65.1 | 16 / 20 deg |
+| gain after a late electrode common mode (latch case) | 39-41 dB | 39.81 | 39.79 | 39.80 | 0.79 dB |
 
 Supply current at ss and ff is the channel bench's, which the specification bounds at tt only.
 
@@ -70,8 +72,8 @@ Supply current at ss and ff is the channel bench's, which the specification boun
 
 The model (lfp/model.py: Cin/Cfb from the static channel's .ac, the loop gain at fc and the
 crossover from Tian's probe, the edge loss 4 fc tau) with tt seed 1's parameters (bench model, CI
-run) against the gain bench at tt: 39.57 dB on the model, 39.83 dB on the transistors at 100 Hz.
-The model's two loss terms together (loop gain 42.2 at fc, crossover 189 kHz) overstate the loss by
+run) against the gain bench at tt: 39.56 dB on the model, 39.83 dB on the transistors at 100 Hz.
+The model's two loss terms together (loop gain 41.8 at fc, crossover 188 kHz) overstate the loss by
 about 0.25 dB. Below a few hertz the pseudo-resistors' high-pass sets in, which the model leaves out
 (f_hp = 0: their resistance, 1e12 to 1e15 ohm over corners, puts it far under 0.5 Hz).
 
@@ -92,10 +94,10 @@ density, which chopping does not fold.
 
 Signed ripple at the output against the trim code: the model (offset -0.23 mV and step 105.1 uV a
 code from DC runs of the same seed with the restore path closed) and the transistors' captures of
-the trim search (tt seed 1, CI run: codes 0, 8, 2 and 3, code 2 chosen; the model's own code is 2
+the trim search (tt seed 1, CI run: codes 0, 8 and 2, code 2 chosen; the model's own code is 2
 as well). Over the four seeds the model and the transistors chose the same code in three (seed 3:
--8 on the model, -9 on the transistors); the trimmed peak-to-peak ripple is 0.23-1.01 mVpp on the
-model and 0.87-1.71 mVpp on the transistors, an agreement of 0.08-0.27 against the limit of 1 (row
+-8 on the model, -9 on the transistors); the trimmed peak-to-peak ripple is 0.23-1.00 mVpp on the
+model and 0.84-1.70 mVpp on the transistors, an agreement of 0.07-0.27 against the limit of 1 (row
 model_agreement). The residual input offset after trim on the model (stretch row, 10 uV): 0.03 uV
 at the nominal corners, 16.5 to 32.6 uV over the four seeds, all over the stretch limit.
 
@@ -129,7 +131,7 @@ pulses on the simulator's own points). An electrode of 10 kOhm loses 0.08% of it
 ## Start-up and enable
 
 Bias start-up (bench startup, CI, extracted core): the supply current within 5% of its
-final value 12.5 / 12.2 / 11.7 us (tt / ss / ff) after the supply reaches 95% on a 10 us ramp, or
+final value 13.1 / 12.7 / 11.3 us (tt / ss / ff) after the supply reaches 95% on a 10 us ramp, or
 after EN crosses VDD/2; on a 1 ms ramp it has started before the supply reaches 95%. From power-up
 with every node at 0 V, the channel follows its input 0.75 ms after EN at every corner (bench
 channel, CI): lfp_ctrl synchronises EN on two PHI1 rises, then closes the restore path for three
@@ -137,19 +139,41 @@ chop periods. After a trim code change the procedure waits 13 chop periods (3.25
 in a PHI2 phase, ch2 falls at once and ch1 rises only after PHI2 has fallen (1.0-2.3 ns after it at
 the three corners, bench channel, CI).
 
-**A stored trim code.** Raise EN with TRIM at 0, and write the stored code once the channel runs
-(0.75 ms after EN or later): lfp_ctrl then closes its restore path for 12 chop periods and the
-output is within the row trim_settle's 10 % 3.7 ms after the code at tt and ff, not at ss (bench
-trimstep, whose stepped channel does exactly this; the row is open at ss). A channel enabled with a large code already on TRIM gets only the
-three periods that follow EN and keeps ripple that decays with the pseudo-resistors' time
-constant, seconds: 8.97 mV of signed ripple at tt 4 ms after power-up with code +31, against
-3.25 mV settled (a scratch variant of bench trimstep, extracted, 2026-12-25; listed as open in
-signoff/pending, power_up_with_code).
+**A stored trim code.** Raise EN with TRIM at a code other than the stored one (0, or +1 when the
+stored code is 0), and write the stored code once the channel runs (0.75 ms after EN or later):
+the change makes lfp_ctrl close its restore path for 12 chop periods, which brings the OTA inputs'
+common mode to the outputs'. Raised with the stored code already on TRIM, the channel gets only the
+three periods that follow EN, which leave the inputs' common mode tens of mV from the outputs' (at
+power-up the electrodes' common mode lifts them through Cin); the sample's mismatch and the code
+turn that into signed ripple that decays with the pseudo-resistors' time constant, seconds
+(the table).
+
+`make powerup`, extracted core, 2026-12-25 22:00, three mismatch samples a corner (each
+trimmed at 27 C as bench ripple trims it; signed ripple in mV, peak-to-peak in mVpp, 4 ms after
+power-up, EN at 20 us):
+
+| corner, sample | trimmed code | settled (from the code's operating point) | EN with the code on TRIM | EN with TRIM at 0: code 0 (settled) | enable sequence |
+|---|---|---|---|---|---|
+| tt 1 | +2 | -0.019, 1.23 mVpp | +1.27, 3.09 mVpp | +0.96 (-0.23) | -0.010 |
+| tt 2 | +3 | +0.039, 1.52 mVpp | -0.12, 0.61 mVpp | -0.50 (-0.27) | +0.033 |
+| tt 3 | -9 | -0.033, 1.15 mVpp | -0.77, 2.02 mVpp | +0.49 (+0.89) | -0.035 |
+| ss 1 | +2 | -0.034, 0.73 mVpp | +4.69, 9.85 mVpp | +4.07 (-0.24) | +0.031 |
+| ss 2 | +3 | +0.031, 0.64 mVpp | -0.47, 1.05 mVpp | -1.00 (-0.27) | +0.020 |
+| ss 3 | -9 | -0.009, 0.27 mVpp | -2.23, 4.56 mVpp | -0.16 (+0.89) | -0.063 |
+| ff 1 | +2 | -0.003, 1.59 mVpp | +0.34, 1.21 mVpp | +0.09 (-0.23) | -0.004 |
+| ff 2 | +2 | -0.053, 1.91 mVpp | -0.09, 0.64 mVpp | -0.32 (-0.27) | -0.056 |
+| ff 3 | -8 | +0.034, 2.07 mVpp | -0.17, 1.08 mVpp | +0.75 (+0.89) | +0.039 |
+
+Each is within the ripple row's 60 mVpp, but with the code on TRIM at EN the trim is undone by up to
+4.7 mV (47 codes of the 0.1 mV step) until the pseudo-resistors let it settle; the enable sequence
+lands within 0.07 mV of the settled value. Listed as open in signoff/pending (power_up_with_code).
 
 ## Trim procedure, as a tester runs it
 
-1. Short the input (both legs to the common mode through the source), power the channel, raise EN,
-   and run the chop phases.
+1. Short the input (both legs to the common mode through the source), power the channel, raise EN
+   with TRIM at +1, and run the chop phases. (The search's first code is 0: set from +1 it is a
+   change, and gets the long window. A capture at the code EN rose with reads the power-up state,
+   off by up to several mV: see start-up and enable.)
 2. Set a code on TRIM and wait `lfp.trim.wait_time` (13 chop periods, 3.25 ms at 4 kHz): lfp_ctrl
    samples the code on a PHI1 rise and closes its restore path for the next 12 periods, so the
    inputs' common mode follows the code (row trim_settle bounds what is left).

@@ -262,8 +262,13 @@ mismatch sample as bench ripple does.
 - **Attempt 2 (kept): the restore switch at about half its resistance** (the replica's sink at
   l=5; trim settling, attempt 4). tt, the same three samples, EN with the trimmed code on TRIM:
   +1.27 / -0.12 / -0.77 mV (3.09 / 0.61 / 2.02 mVpp); EN with TRIM at 0: +0.96 / -0.50 / +0.49.
-  About a third of the error is left; not settled.
-- Not yet tried: a third attempt.
+  About a third of the error is left; not settled. `make powerup` on the kept design (2026-12-25
+  22:00-22:53, three samples at each corner; table in the datasheet, start-up and enable): with
+  the trimmed code on TRIM at EN, the worst is ss sample 1, +4.69 mV (9.85 mVpp; +15.0 mV,
+  30.7 mVpp with the l=10 sink), then -2.23 mV (ss, code -9); the enable sequence lands within
+  0.07 mV of the settled value at every sample.
+- Not yet tried: a third attempt (a long window after every EN, or one that ends when the inputs'
+  common mode has reached the outputs').
 
 ## Operating point of the noise bench (bench noise)
 

@@ -99,3 +99,11 @@ Per corner and sample, after the changes of 2026-12-25 (notes/failures.md, CI ov
   otherwise idle machine, 292.2 and 292.5 s (against 268 s in the 11:05 CI run with seven other
   runs beside it). The ngspice time summed over the run is 47 200 s, about 2 000 s under the
   11:05 run's once the slower machine is allowed for; the last 1 000 s were again trimstep alone.
+- Commit 08cb3b2 (the end of that session) landed: the project's CI ran `.ci/run` on it in
+  6658 s (the issues tool's record of the stop).
+- 2026-12-25 22:23, `.ci/run` in a fresh clone with an empty HOME at commit 7916c72 (the restore
+  switch's replica sink at l=5; benches channel, recover and startup reading the electrode and EN
+  from shared include files): exit 0 in 6256 s; spec 5830 s (20 of 21 items, trim_settle at ss
+  pending), faults 415 s (4 of 4), signoff/lfp_core.toml SIGNOFF PASS. `make powerup` (six
+  ngspice runs) shared the machine for the run's first 30 minutes. No bench's length changed; the
+  run was on another machine than the 16:03 run's, so the two times say little about each other.
