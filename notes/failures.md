@@ -220,9 +220,11 @@ procedure's EN toggle; r31 sits at +31 from its operating point with the same to
    against 38-48 at tt and 27-33 at ff 70 C: vgr sits 38 mV above vss at ss 0 C (the replica's
    vsg is close to the regular-Vt PMOS threshold there), so the replica's sink runs in triode,
    short of its current, and the common mode's time constant R*(Cin + Cp) is about 1.3 ms against
-   1.5 ms of closed time. The sink at l=5 (twice the current where it has room): 23-29 / 69-88 /
-   14-18 Mohm; pm with the path closed (bench loop_rst) 76.4 / 92.1 / 71.1 deg at tt / ss / ff
-   against 83.6 / 94.8 / 81.2 (limit 55). ss improves from 23.7 to 15.1 %, still over the 10 %.
+   1.5 ms of closed time. (Attempt 2's "within about 25 %" at ss 0 C does not hold at signoff's ss
+   corner, 1.71 V with resistors and capacitors high, where these runs were made.) The sink at
+   l=5 (twice the current where it has room): 23-29 / 69-88 / 14-18 Mohm; pm with the path closed (bench loop_rst) 76.4 / 92.1 / 71.1 deg at tt / ss / ff
+   against 83.6 / 94.8 / 81.2 (limit 55). ss improves from 23.7 to 15.1 % (the same in the CI run of
+   2026-12-25 22:23, which reads 1.21 % at tt and 2.06 % at ff), still over the 10 %.
    Next: give the sink room at ss 0 C (a replica and switch at a lower current density, or a
    lower-Vt pair that tracks), so that R at ss comes near tt's; not tried in this session.
 
