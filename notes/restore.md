@@ -28,7 +28,7 @@ Bench loop_rst (rows pm_restore, cm_pm_restore) on the extracted core, 2026-12-2
 signoff/lfp.toml loop_rst --corner C -j 1`: differential phase margin 83.6 / 94.8 / 81.2 deg and
 common-mode 68.0 / 69.5 / 65.5 deg at tt / ss / ff (limits 55 and 45) with the replica's sink at
 l=10; with the sink at l=5 (about half the switch's resistance, trim settling attempt 4; a
-scratch copy, `signoff sim signoff/lfp.toml loop_rst --corner tt,ss,ff`, 2026-12-25 21:37)
+scratch copy, `signoff sim signoff/lfp.toml loop_rst --corner tt,ss,ff`, 2026-12-25, evening)
 76.4 / 92.1 / 71.1 deg and 66.2 / 67.8 / 65.1 deg. The CI's figures are in the README's table.
 
 ## Noise with the path in place
