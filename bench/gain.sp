@@ -1,20 +1,21 @@
 * gain: differential gain at 100 Hz, 100 uV peak through 10 kOhm per leg, 10 pF per output,
-* chopping at 4 kHz; DFT over the last whole 100 Hz period, 1.3 to 11.3 ms, after the restore
-* window (lfp.post gain).
+* chopping at 4 kHz, TRIM at code 0, with the channel enabled as a user first enables it: after a
+* power-down long enough for the pseudo-resistors to discharge the OTA inputs. EN is low at the
+* operating point, which is that power-down's end state (enb holds op/on at vss and the inputs
+* have followed them: gp, gn at 0 V), with the electrode common mode (0.9 V) and the input tone
+* present. EN rises at ten; the gain is the DFT over the one 100 Hz period from 1.5 ms after EN
+* (lfp.post gain). Rows gain and wake_gain read this run: the start from the power-down state
+* is what row wake_gain holds.
 .include ../cir/lfp_channel.spice
 .include inc/logic_cosim.sp
 .param vid=100u fin=100
+.param ten=20u toff=1
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
 .include inc/source.sp
-.include inc/clocks_chop_early.sp
-* Chopping with the short first period of inc/clocks_chop_early.sp: after the EN toggle, run
-* rises at 300 us and the restore window ends at 1.05 ms, so the DFT window starts at 1.3 ms;
-* with the standard clocks (window end 1.25 ms) a window from 1.5 ms read psrr at tt within
-* 0.15 dB and the gain within 0.01 dB of one from 2 ms (notes/runtime.md).
-* EN low from ten0 to ten1: lfp_ctrl starts from its reset, so its restore window (three chop
-* periods after run rises, until 1.05 ms) is where the measurement expects it
-.param ten0=20u ten1=30u
-.include inc/en_toggle.sp
+* The standard clocks: with EN at 20 us lfp_ctrl's synchroniser takes PHI1's rises at 250 and
+* 500 us, and the restore window after EN ends at 1.25 ms, before the DFT window (1.52 ms).
+.include inc/clocks_chop.sp
+.include inc/en_pulse.sp
 ren en_s en 1k
 .include inc/trim_pins.sp
 .include inc/loads.sp
@@ -27,15 +28,15 @@ xdut vdd 0 inp inn outp outn phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 lf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* tran alone (the co-simulated logic runs one analysis a process): its first point is the start
-* state, printed to start.txt
-save v(outp) v(outn) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
-tran 1u 11.3m 0 5u
+* tran alone (the co-simulated logic runs one analysis a process): its first point is the
+* power-down state (ch1 high; ch2, en, rst low), printed to start.txt
+save v(outp) v(outn) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.en) v(xdut.xch.rst)
+tran 1u 11.52m 0 5u
 let ch1 = v(xdut.xch.ch1)[0]
 let ch2 = v(xdut.xch.ch2)[0]
 let en = v(xdut.xch.en)[0]
 let rst = v(xdut.xch.rst)[0]
 print ch1 ch2 en rst > start.txt
-wrdata tran.txt v(outp) v(outn)
+wrdata tran.txt v(outp) v(outn) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on)
 .endc
 .end

@@ -4,7 +4,8 @@ Design review findings
 
 Every finding of every review round of hesper-lfp (the design review document: the plan's first
 round R1-R10, the second review S1-S6, the review of the plan for drawing the core P1-P6, the
-third review T1-T7) and the two cases of the second round first written up here: the failing
+third review T1-T7), the two cases of the second round first written up here, and a third case
+found after the third review (case 3): the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. Severity
 is "serious" where the failing case breaks a row of the specification or hides a broken design
 from the sign-off, "minor" where it misstates a figure or costs time. A row marked *open* names
@@ -90,8 +91,13 @@ the item of signoff/pending that holds it, or the issue that builds it.
      - serious
      - lfp.trim waits and refuses a capture still decaying; the restore path after a code change
        (S2); Rp not bounded above (P2)
-     - tests/test_trim.py (a decaying capture fails); row trim_settle; *open*:
-       pseudor_rp_upper_bound
+     - tests/test_trim.py (a decaying capture fails); row trim_settle at every corner
+   * - case 3
+     - after a long power-down or a cold start, the window after EN could not lift the OTA inputs
+       from near vss
+     - serious
+     - an NMOS beside each PMOS restore pair
+     - rows wake_gain, cold_start_gain (benches gain, channel) at every corner
    * - S1
      - every ``m=N`` device drew one mismatch with one copy's sigma
      - serious
@@ -100,8 +106,9 @@ the item of signoff/pending that holds it, or the issue that builds it.
    * - S2
      - a trim change is not settled for seconds
      - serious
-     - the restore path with lfp_ctrl's long window after a code change
-     - bench trimstep, row trim_settle at every corner; *open*: trim_settle at ss
+     - the restore path with lfp_ctrl's long window after a code change; at ss 0 C the NMOS of
+       case 3, which keeps its replica's current there
+     - bench trimstep, row trim_settle at every corner
    * - S3
      - a late electrode common mode leaves the channel without gain
      - serious
@@ -132,8 +139,8 @@ the item of signoff/pending that holds it, or the issue that builds it.
    * - P2
      - bounding Rp alone cannot meet a 20 ms trim settle
      - serious
-     - a restoring path after each code change instead (S2)
-     - row trim_settle; *open*: pseudor_rp_upper_bound
+     - a restoring path after each code change instead (S2); Rp stays unbounded above
+     - row trim_settle at every corner
    * - P3
      - a fast-settle switch can make the OTA ring; its control undefined at DC
      - serious

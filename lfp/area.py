@@ -103,6 +103,48 @@ def device_area(name, lib, params=None):
     return dev, mim
 
 
+# A deep n-well tub around the NMOS devices of a block whose p-wells are not at vss (isolated
+# p-wells): each side of the tub is its devices' area at the core's density, plus an n-well ring
+# of 0.4 um outside the deep n-well and 1.03 um inside it and half of the 4.5 um space from the
+# ring to another n-well (the SKY130 periphery rules, nwell.5, nwell.6 and nwell.7)
+DNW_BORDER = 0.4 + 1.03 + 4.5 / 2
+
+
+def isolated_nmos_area(name, lib, vss="vss"):
+    """Gate area (um^2) of the nfets in subcircuit `name` (not its children) whose bulk is not
+    `vss`: the devices that need isolated p-wells in deep n-well."""
+    if name not in lib:
+        raise AreaError(f"no subcircuit {name}")
+    defaults, body = lib[name]
+    total = 0.0
+    for ln in body:
+        tok = ln.split()
+        if not tok or tok[0][0] not in "xX":
+            continue
+        nodes = [t for t in tok[1:] if "=" not in t]
+        model = nodes[-1].lower()
+        if "nfet" not in model:
+            continue
+        if len(nodes) < 5:
+            raise AreaError(f"{name}: {tok[0]} has fewer than four terminals")
+        if nodes[3].lower() == vss:
+            continue
+        inst = {k: v for k, v in _PARAM.findall(ln)}
+        total += (_number(inst.get("w", "0"), defaults) * _number(inst.get("l", "0"), defaults)
+                  * _number(inst.get("m", "1"), defaults))
+    return total
+
+
+def dnw_allowance(device_um2, density, border=DNW_BORDER):
+    """Area (um^2) that a deep n-well tub adds around devices of this gate area at this density."""
+    if device_um2 <= 0:
+        return 0.0
+    if density <= 0:
+        raise AreaError("the density must be positive")
+    side = (device_um2 / density) ** 0.5
+    return (side + 2 * border) ** 2 - side ** 2
+
+
 def load(files):
     text = "\n".join(Path(f).read_text() for f in files)
     return subckts(text)
@@ -141,6 +183,8 @@ def table(core_box=CORE_BOX):
         raise AreaError(f"the channel's blocks do not add up ({others:.3g} um^2 unaccounted)")
     for key, a in parts.items():
         rows.append((key, a / density, "estimated"))
+    dnw = dnw_allowance(isolated_nmos_area("lfp_restore", lib), density)
+    rows.append(("lfp_restore's deep n-well tub", dnw, "estimated"))
     rows.append(("Cin and Cfb (MIM arrays, both sides)", rest_mim, "estimated"))
     rows.append(("lfp_ctrl (OpenROAD die)", logic_die(), "routed die"))
     return rows, density

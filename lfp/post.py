@@ -159,10 +159,10 @@ def _chop_edges(run, d):
 # ---------------------------------------------------------------- benches
 
 def gain(run: Run):
-    run.check_start(1, 0, 1)
-    d = run.data("tran.txt")
-    g = m.gain_db(d["time"], _diff(d, run), run.param("vid"), run.param("fin"), periods=1)
-    return {"gain_db": g}
+    """Bench gain: from the power-down operating point (ch1 high; ch2, en, rst low), the gain over
+    the input tone's one period from WAKE_AFTER after EN rises (_after_enable)."""
+    run.check_start(1, 0, 0)
+    return _after_enable(run, run.param("ten"))
 
 
 def zin(run: Run):
@@ -405,7 +405,11 @@ def refuse_unfollowing(out, band):
 
 
 def channel(run: Run):
-    d = run.data("tran.txt")
+    """Bench channel: the cold start. Its clock pins are phi1c/phi2c (the deck scales the clocks
+    with the rising supply), read here as the chop phases."""
+    d = {re.sub(r"\((phi[12])c\)$", r"(\1)", k): v for k, v in run.data("tran.txt").items()}
+    if not all(any(k.endswith(f"({p})") for k in d) for p in ("phi1", "phi2")):
+        raise BenchError("channel: no column for the clock pins phi1c/phi2c")
     t = d["time"]
     ch1, ch2 = run.col(d, "(xdut.xch.ch1)"), run.col(d, "(xdut.xch.ch2)")
     level = run.vdd / 2
@@ -420,6 +424,10 @@ def channel(run: Run):
     out = _powered(run, must_work=False, d={k: v[t <= run.param("tend")] for k, v in d.items()},
                    periods=1)
     refuse_unfollowing(out, function_band())
+    # the OTA inputs' and outputs' common modes where the gain window starts
+    t0 = run.param("tend") - 1.0 / run.param("fin")
+    for key, a, b in (("cm_in_v", "(xdut.xch.gp)", "(xdut.xch.gn)"), ("cm_out_v", "(xdut.op)", "(xdut.on)")):
+        out[key] = float(np.interp(t0, t, 0.5 * (run.col(d, a) + run.col(d, b))))
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out
@@ -445,6 +453,29 @@ def recover(run: Run):
     out["gp_peak_v"] = lifted
     out["gp_end_v"] = float(gp[-1])
     return out
+
+
+# bench gain reads the gain over one period of the input tone from this long after EN rises
+WAKE_AFTER = 1.5e-3
+
+
+def _after_enable(run: Run, t_en: float):
+    """Gain at the input tone over its one period from WAKE_AFTER after EN rises at t_en (the run
+    must last that long), and the OTA inputs' and outputs' common modes at the window's start."""
+    d = run.data("tran.txt")
+    t = d["time"]
+    fin = run.param("fin")
+    t1 = t_en + WAKE_AFTER + 1.0 / fin
+    if t[-1] < t1 * (1 - 1e-9):
+        raise BenchError(f"the run ends at {t[-1] * 1e3:.4g} ms, before the gain window's end at "
+                         f"{t1 * 1e3:.4g} ms")
+    upto = t <= t1 * (1 + 1e-9)
+    g = m.gain_db(t[upto], _diff(d, run)[upto], run.param("vid"), fin, periods=1)
+    t0 = t1 - 1.0 / fin
+    cm_in = 0.5 * (run.col(d, "(xdut.xch.gp)") + run.col(d, "(xdut.xch.gn)"))
+    cm_out = 0.5 * (run.col(d, "(xdut.op)") + run.col(d, "(xdut.on)"))
+    return {"gain_db": g, "cm_in_v": float(np.interp(t0, t, cm_in)),
+            "cm_out_v": float(np.interp(t0, t, cm_out)), "cm_in_start_v": float(cm_in[0])}
 
 
 def _powered(run: Run, must_work=True, d=None, periods=3):

@@ -46,3 +46,32 @@ def test_the_channel_adds_up():
     assert 0.05 < density < 0.5
     names = [r[0] for r in rows]
     assert names[0] == "lfp_core (drawn)" and any("lfp_ctrl" in n for n in names)
+
+
+ISO = """
+.subckt blk vdd vss a b m
+x1 a g b m sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
+x2 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=1
+x3 a g b vdd sky130_fd_pr__pfet_01v8 w=3 l=1
+.ends blk
+"""
+
+
+def test_isolated_nmos_counts_only_nfets_off_vss():
+    # x1 alone: 2 x 1 x 4 = 8 um^2; x2 sits on vss, x3 is a pfet
+    assert area.isolated_nmos_area("blk", area.subckts(ISO)) == pytest.approx(8.0)
+    assert area.isolated_nmos_area("blk", area.subckts(ISO), vss="m") == pytest.approx(5.0)
+
+
+def test_dnw_allowance_known_answer():
+    # 16 um^2 at density 0.25: a 8 um side; a 1 um border adds 10^2 - 8^2 = 36 um^2
+    assert area.dnw_allowance(16.0, 0.25, border=1.0) == pytest.approx(36.0)
+    assert area.dnw_allowance(0.0, 0.25) == 0.0
+    with pytest.raises(area.AreaError, match="density"):
+        area.dnw_allowance(16.0, 0.0)
+
+
+def test_isolated_nmos_refuses_a_short_instance():
+    bad = ".subckt s a b\nx1 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends s\n"
+    with pytest.raises(area.AreaError, match="fewer than four"):
+        area.isolated_nmos_area("s", area.subckts(bad))

@@ -43,3 +43,12 @@ def test_not_following_outside_the_band_keeps_its_figure(gain):
 def test_following_keeps_its_figure():
     out = {"follows": 1, "gain_db": 39.8}
     assert post.refuse_unfollowing(out, (39.0, 41.0)) is out
+
+
+def test_channel_without_its_clock_pins_fails(tmp_path, monkeypatch):
+    # bench channel's clock pins are phi1c/phi2c; a run that saved neither gives no figure
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    (tmp_path / "run.sp").write_text(".param vdd=1.8\n.param vid=2m fin=300 ten=1.1m tend=6m toff=6.18m\n")
+    (tmp_path / "tran.txt").write_text(" time v(outp) v(outn)\n 0 0.75 0.75\n 1e-6 0.76 0.74\n")
+    with pytest.raises(post.BenchError, match="no column for the clock pins"):
+        post.channel(post.Run(tmp_path))

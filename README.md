@@ -39,7 +39,7 @@ each corner and sample and is compared with the transistors on the trimmed rippl
 | lfp_bias | cir/lfp_bias.spice | beta multiplier on res_high_po (current as 1/R^2, gm tracks Rz), start-up, VCM and clamp taps |
 | lfp_chop | cir/lfp_chop.spice | transmission-gate chopper, three sizes (input, feedback, output) |
 | lfp_pseudor | cir/lfp_pseudor.spice | two MOS-bipolar high-Vt PMOS in series, wells on their own sources |
-| lfp_restore | cir/lfp_restore.spice | the restore path beside the pseudo-resistors (op -> gn, on -> gp, about 25 Mohm at tt, its gate biased by a replica) and the detector of a cut-off input pair |
+| lfp_restore | cir/lfp_restore.spice | the restore path beside the pseudo-resistors (op -> gn, on -> gp): a PMOS pair and an NMOS a side, each gate at its own replica's diode voltage, about 17 Mohm near 0 V across at tt and strong in both directions far from it, so the window after EN brings the OTA inputs from anywhere between vss and the outputs' common mode; and the detector of a cut-off input pair |
 | lfp_core | cir/lfp_core.spice, layout/ | the drawn core: OTA, CMFB, trim, output chopper; op/on and opx/onx kept apart |
 | lfp_channel | cir/lfp_channel.spice | the top: core, CHin, CHfb, Cin, Cfb (cap_mim_m3_1), pseudo-resistors, bias, logic |
 | lfp_ctrl | rtl/lfp_ctrl.sv | EN synchronised on PHI1; idle and reset are the straight chopper phase; trim and enable straight from the pins; the restore window (3 chop periods after EN, 12 after a trim code change, and while the detector is high), gated by PHI2 |
@@ -136,8 +136,8 @@ own points).
 Also: the channel's input impedance at 300 Hz is 12.2 Mohm, -7 deg (`make zin`, tt, 2026-12-25;
 12.206 Mohm, -6.8 deg co-simulated, `signoff sim runs/lfp_runs.toml zin --corner tt`, 2026-12-26);
 the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area`); the restore
-path's off resistance at ff 70 C is 5.4e11 ohm beside the pseudo-resistor's 1e12 (`make
-restore-off`, notes/restore.md); all 30 mismatch samples of `make mismatch` (tt, seed 2026,
+path's off resistance at ff 70 C is 2.7e11 ohm beside the pseudo-resistor's 1e12 (`make
+restore-off`, 2026-12-26, notes/restore.md); all 30 mismatch samples of `make mismatch` (tt, seed 2026,
 schematic core, vclamp still at 24/36) trim inside the range, codes -13 to +16 (sigma 7.5), worst
 residue 53 uV, trimmed ripple at most 2.2 mVpp (notes/mismatch.md). After power-up with the trimmed code already on TRIM,
 the signed ripple is off its settled value by up to 4.7 mV (ss; 9.9 mVpp) until the pseudo-resistors
@@ -223,7 +223,8 @@ plots).
 ## Design review
 
 Every finding of every review round (the plan's first round R1-R10, the second review S1-S6 and its
-two cases, the review of the plan for drawing the core P1-P6, the third review T1-T7), with its
+two cases, the review of the plan for drawing the core P1-P6, the third review T1-T7) and case 3
+(the channel after a long power-down or a cold start), with its
 failing case, severity, fix and the test or run that covers it, is one table:
 [doc/design_review.rst](doc/design_review.rst).
 

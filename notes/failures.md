@@ -490,3 +490,83 @@ mismatch sample as bench ripple does.
   init (the log says "No compatibility mode selected" instead of "hs a"): sample 1 read 104.71
   instead of 105.12 uV a code and trimmed to code 6 instead of 2. Those runs were discarded; a
   command bench is run through `signoff sim`.
+
+## The channel after a long power-down and from a cold start (lfp_restore, 2026-12-26)
+
+- **The restore path could not lift the OTA inputs from below.** With EN low, enb holds op/on at
+  vss and the pseudo-resistors let gp/gn follow them (seconds at ff 70 C to about an hour at ss
+  0 C, from their figures); the operating point with EN low has them at 0 V. The PMOS pair, its
+  gate at the replica's vgr, passes only about its replica's current when the input sits below its
+  output (the output side is then its source, at the replica's own vsg): 1.4 nA at tt, 0.43 nA at
+  ss, 2.6 nA at ff for gn anywhere from 0 to 0.6 V (a scratch deck of lfp_restore with lfp_bias,
+  rst high, op/on at vcm), so the three periods after EN moved 13 pF by tens of mV, and the input
+  pair, out of saturation near 0.1 V, left the loop without gain. The benches missed it: each
+  started from an operating point with EN high, or (bench channel) ramped the electrode common
+  mode with the supply, which lifted the inputs through Cin. Shown on the landed design (extracted
+  core, lfp_ctrl co-simulated unless named, `signoff sim signoff/lfp.toml BENCH --corner C` on the
+  decks below, 2026-12-26):
+  | deck | tt | ss | ff |
+  |---|---|---|---|
+  | EN from the power-down operating point, 100 uV at 100 Hz from 1.5 ms after EN (now bench gain) | 23.10 dB | 29.43 dB | 22.51 dB |
+  | its inputs' common mode at the gain window's start | 0.081 V | 0.042 V | 0.179 V |
+  | the electrode common mode before a 1 ms supply ramp, EN at 1.1 ms, 100 Hz from 1.5 ms after EN (a deck not kept) | 39.10 dB | 39.54 dB | 38.56 dB |
+  | the same cold start, kit-cell lfp_ctrl, 2 mV at 300 Hz over the period ending 6 ms (now bench channel) | 38.76 dB | 39.12 dB | 38.49 dB, not following |
+  In the cold start the input chopper, switching on as the supply rises, lifts the inputs to
+  0.18-0.43 V, which the PMOS pair then hardly moves.
+- **Attempt 1: an NMOS pair beside the PMOS pair, p-wells at vss (not kept).** Two nfet_01v8
+  w=1.68 l=0.5 in series a side, gate at the diode voltage of an NMOS replica fed from vbp, so it
+  conducts like its replica near 0 V across and pulls an input below its output up with tens of
+  uA. The channel then worked after the power-down (bench gain's deck 39.84 / 39.84 / 39.82 dB)
+  and from the cold start (39.83 / 39.84 / 39.80 dB), but ngspice's gmin across the n+ drain on gn
+  (0.75 V above its p-well at vss: 1e12 ohm against the pseudo-resistors' 1e14 to 1e15) put the
+  operating point's gp/gn at 0.40 / 0.36 / 0.54 V against the outputs' 0.76 / 0.73 / 0.79 V (a
+  scratch operating point of lfp_chan_analog in the static straight phase), and bench trimstep's
+  +31 reference, which starts there, read 6.53 mV against 3.23 mV settled: 50.8 % at ss. The
+  replica's source set the path's resistance near 0 V across: with eight w=0.42 l=5 in series
+  (L = 40, 2 nA a replica stack) 10.1 / 14.5 / 7.6 Mohm and a margin with the path closed (bench
+  loop_rst) of 60.6 / 72.5 / 57.3 deg at tt / ss / ff; L = 80: 67.3 / 79.6 / 63.3 deg; L = 160:
+  71.4 / 85.1 / 66.8 deg.
+- **Attempt 2: the NMOS pair's p-wells on their own middle nodes, in deep n-well (not kept for its
+  cost).** The operating point came back (gn within microvolts of op), R 18.7 / 36.5 / 12.6 Mohm,
+  margins 71.6 / 85.4 / 67.2 deg, bench gain's deck 39.83 / 39.84 / 39.82 dB, the cold start 39.82
+  / 39.83 / 39.79 dB, trimstep at ss 2.38 %. But its twenty devices made every channel transient
+  about 9 % slower (bench gain at tt 162.6 s against 149.0 s for the landed design, two runs side
+  by side), which CI's budget cannot hold.
+- **Attempt 3: one NMOS a side with its p-well on the PMOS pair's middle node (not kept).**
+  nfet_01v8 w=1.68 l=1 from op to gn, p-well tied to sp; the replica 2 x 40 devices of the same
+  size with their p-wells on op/on, fed by two pfet_01v8 w=0.42 l=20 at vbp; the gate mux of rq
+  driven by rg (rst's complement, no inverter); the PMOS replica's sink as four l=10 devices where
+  eight l=5 were (30 against 28 nA at tt; two l=20 devices left the operating point at ss
+  unconverged). Eight devices added, four taken away: bench gain at tt 176.0 s against 173.6 s
+  for the landed design (two runs side by side). It worked (R 17.2 / 32.9 / 11.6 Mohm, margins
+  with the path closed 70.6 / 84.3 / 65.4 deg, trimstep 0.04 / 3.86 / 1.71 %, latch_recovery
+  39.89 / 39.74 / 39.86 dB, bench channel's cold start 39.49 / 39.41 / 39.61 dB), but `make
+  powerup` refused the enable sequence's capture in six of nine samples: its signed ripple moved
+  by 0.05-0.09 mV between the two chop periods that follow the long window's release (0.0003 mV
+  with the landed lfp_restore in the same deck). The gate's 1.05 V fall at each release, through the
+  NMOS's gate-to-body capacitance, pulled floating sp down, and the input's p+ into sp then
+  conducted for about a chop period; the inputs' common mode stepped by 1.5 mV at the release. A
+  replica of single l=1 devices beside a switch of two l=0.5 in series (tried on the way) gave 47
+  Mohm at ss against 36: the replica must be the switch's device.
+- **Kept: the NMOS's p-well on op (on), as its replica's, at w=0.42.** With the body on op the
+  release's coupling goes into a driven node: the same capture's signed ripple reads -0.4028 /
+  -0.4022 mV over the two periods after the release, the inputs' common mode steps by 0.4 mV. At
+  w=1.68 the open path leaked 66-80 fA at ff 70 C with 10 mV across (make restore-off: 1.4e11
+  ohm, against 5.4e11 with the PMOS pair alone); at w=0.42, the switch and the replica's 80
+  devices alike, 35-40 fA (2.7e11 ohm; with the pseudo-resistor's 1e12 about 2.1e11, over the
+  1e11 that the noise and gain budgets need), and the lift is still 14-16 uA at 0.1 V above vss.
+  Kept design (extracted core, 2026-12-26): R 17.4 / 35.3 / 11.6 Mohm near 0 V across (a scratch
+  deck of lfp_restore with lfp_bias); margins with the path closed 70.3 / 85.3 / 65.9 deg, common
+  mode 65.9 / 67.6 / 64.8 deg (`signoff sim signoff/lfp.toml loop_rst --corner tt,ss,ff`); the
+  operating point's gp/gn within 10 uV of op/on; the CI run's figures for every row are in the
+  README.
+- **Bench channel's gain figure moves with the tone's phase in its window.** On the design of
+  attempt 3 the old start (every node at 0 V, the common mode ramping with the supply, EN at 20 us) read
+  39.78 dB at tt over the period ending at 5 ms; the cold start reads 39.49 dB over the period
+  ending at 6 ms. Windows of one 300 Hz period ending anywhere from 4.6 to 6.1 ms read 39.47 to
+  40.09 dB on the cold start and 39.54 to 40.01 dB on the old start (the same runs): one tone
+  period is 13.3 chop periods, so the products of the chopping around 4 kHz that follow the 200 mV
+  output leak into the tone's bin by an amount that depends on where the tone sits in the window,
+  up to about 0.3 dB; the windows ending at 5 and 6 ms differ by the tone's phase there (1.5 and
+  1.8 of its periods from t = 0). Not a design change; the window that would hold whole tone and
+  chop periods (10 ms) would double the kit-cell run.
