@@ -22,6 +22,7 @@ import re  # noqa: E402
 
 from lfp import measure as m  # noqa: E402
 from lfp import model  # noqa: E402
+from lfp.post import deck_params  # noqa: E402
 
 
 def demo(folder, out, note=""):
@@ -42,9 +43,15 @@ def demo(folder, out, note=""):
     a1.set_ylabel("mV")
     a1.legend(fontsize=7, loc="lower right")
     a1.grid(alpha=0.3)
-    a1.set_title("hesper-lfp channel from power-up, 2 mV 300 Hz input" + (f"\n{note}" if note else ""),
-                 fontsize=9)
-    z = (t > 2.0e-3) & (t < 2.5e-3)   # two chop periods after the restore window (ends 1.25 ms)
+    a1.set_title("hesper-lfp channel from a cold start, 2 mV 300 Hz input"
+                 + (f"\n{note}" if note else ""), fontsize=9)
+    # two chop periods that end where the gain window does (tend of the deck as run), after the
+    # restore window that follows EN
+    params = deck_params(Path(folder) / "run.sp")
+    if "tend" not in params:
+        raise PlotError(f"{Path(folder) / 'run.sp'} sets no .param tend")
+    tend = params["tend"]
+    z = (t > tend - 2 * tc) & (t < tend)
     a2.plot(t[z] * 1e3, vo[z] * 1e3, lw=0.8, label="outp - outn")
     a2.plot(t[z] * 1e3, vi[z] * 1e5, lw=1.0, label="input x 100")
     a2.set_xlabel("time (ms): two chop periods; the output settles after each chop edge")

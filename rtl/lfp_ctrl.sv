@@ -13,7 +13,7 @@
 // Power-down (en/enb) and the trim enables (t, sgn/sgnb) come straight from the pins; the
 // enables' complements and rst's are not outputs: no block uses them, and each would be a
 // buffer that every channel simulation carries at transistor level.
-// Restore (rst): closes the channel's restore path (op -> gn, on -> gp, about 25 Mohm at tt)
+// Restore (rst): closes the channel's restore path (op -> gn, on -> gp, about 17 Mohm at tt)
 // during PHI2 for the first RESTORE_SHORT chop periods after run rises (after EN rises), for
 // RESTORE_LONG periods after a change of TRIM while running (the trim procedure's wait), and
 // during PHI2 whenever DET is high (the channel's detector: the OTA input pair cut off). Gated by PHI2 & run like ch2,
@@ -40,16 +40,16 @@ module lfp_ctrl (
 
   // Restore window lengths, in chop periods (PHI2 phases with the path closed).
   // After EN rises or DET falls: 3 periods (750 us). The differential settles in R*Cfb (R about
-  // 25 Mohm at tt, replica biased in lfp_restore: a few us). The inputs' common mode follows only
-  // through R*(Cin + Cp), 0.3 ms of closed time at tt, so 3 periods (375 us closed) do not bring
-  // it from where power-up leaves it (tens of mV off the outputs'; notes/failures.md, power-up
-  // with a trim code): the datasheet's enable sequence writes the code after EN, which gives the
-  // long window.
+  // 17 Mohm at tt near 0 V across, replica biased in lfp_restore: a few us). From far off (a long
+  // power-down, a cold start: the inputs near vss) lfp_restore's NMOS lifts the inputs with
+  // microamps; near the outputs' common mode they follow through R*(Cin + Cp), 0.23 ms of closed
+  // time at tt and 0.46 ms at ss, so 3 periods (375 us closed) leave them some mV to tens of mV
+  // off (benches gain and channel; notes/failures.md, power-up with a trim code): the datasheet's
+  // enable sequence writes the code after EN, which gives the long window.
   // After a trim code change while chopping runs: 12 periods (3 ms). The DAC's current moves the
-  // outputs' common mode by about 1.2 mV a code; 12 periods are 1.5 ms closed, about 5 common-mode
-  // time constants at tt, about 1.5 at ss 0 C, where R is about three times tt's (notes/failures.md,
-  // trim settling; bench trimstep). A tester sets the code and waits for this window; no EN toggle
-  // is needed.
+  // outputs' common mode by about 1.2 mV a code; 12 periods are 1.5 ms closed, about 6 common-mode
+  // time constants at tt and 3 at ss 0 C (bench trimstep). A tester sets the code and waits for
+  // this window; no EN toggle is needed.
   localparam int RESTORE_SHORT = 3;
   localparam int RESTORE_LONG  = 12;
 

@@ -53,7 +53,7 @@ cir/lfp_channel.spice, which includes neither:
 
 | view | file | made by | used by |
 |---|---|---|---|
-| kit cells | build/lfp_ctrl.spice (bench/inc/logic_kit.sp) | Yosys to sky130_fd_sc_hd, rtl/netlist.py | bench channel (rows function_tt, function, supply_current), bench loop (.op and .ac), bench model's loop run, the views row's kit side |
+| kit cells | build/lfp_ctrl.spice (bench/inc/logic_kit.sp) | Yosys to sky130_fd_sc_hd, rtl/netlist.py | bench channel (rows function_tt, function, supply_current, cold_start_gain), bench loop (.op and .ac), bench model's loop run, the views row's kit side |
 | co-simulated | build/lfp_ctrl_cosim.spice (bench/inc/logic_cosim.sp) with build/lfp_ctrl.vvp | rtl/cosim.py from the synthesised netlist, iverilog | every other chopping bench: gain, settle, psrr, psrr_hf, recover, ripple, trimstep, startup, model's trim, views, and zin, powerup outside CI |
 
 The co-simulated view runs rtl/lfp_ctrl.sv in Icarus inside ngspice (d_cosim). DET, which an analog
@@ -81,9 +81,10 @@ res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismat
 seeds at each corner. Each figure names its source and run:
 
 - **CI**: `.ci/run` in a fresh clone with an empty HOME and shared/ beside it, started 2026-12-26
-  07:40:21 (commit b6b7e0b, lfp_ctrl co-simulated in every chopping bench but channel), that is
+  18:47:37 (commit e701e36, lfp_ctrl co-simulated in every chopping bench but channel), that is
   `signoff run` on both configurations on the **extracted core** with the schematic blocks around
-  it; exit 0 in 1770 s; figures read from its run folders (build/signoff/lfp/spec/);
+  it; exit 0 in 2945 s on a machine slower than the one of the CI runs before (notes/runtime.md),
+  SIGNOFF PASS on both; figures read from its run folders (build/signoff/lfp/spec/);
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C` on the date named, extracted core.
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the
@@ -91,65 +92,65 @@ specification defines it.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| gain at 100 Hz | 39-41 dB | 39.84 | 39.85 | 39.83 | met, CI |
-| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.28 / 5.20 | 7.07 / 6.51 | 4.09 / 4.07 | met, CI |
-| DM phase margin (0/70 C) | >= 55 deg | 95.9 / 95.5 | 101.2 / 96.3 | 95.5 / 95.5 | met, CI |
-| CM phase margin (0/70 C) | >= 45 deg | 65.4 / 67.4 | 67.7 / 69.3 | 62.8 / 65.0 | met, CI |
+| gain at 100 Hz (bench gain: EN from a long power-down, from 1.5 ms after EN) | 39-41 dB | 39.81 | 39.81 | 39.79 | met, CI |
+| settling to 1 % after a chop edge (0/70 C) | <= 40 us | 5.18 / 4.78 | 6.94 / 6.04 | 4.01 / 3.71 | met, CI |
+| DM phase margin (0/70 C) | >= 55 deg | 96.0 / 95.6 | 101.3 / 96.4 | 95.6 / 95.6 | met, CI |
+| CM phase margin (0/70 C) | >= 45 deg | 65.2 / 67.0 | 67.5 / 68.9 | 62.5 / 64.7 | met, CI |
 | input-referred noise 1-300 Hz, estimate (0/70 C) | <= 1.5 uVrms | 0.79 / 0.83 | 0.85 / 0.85 | 0.77 / 0.82 | met, CI |
-| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.71 | 1.37 | 2.52 | met, CI (worst seed) |
-| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 97.5 | 98.5 | 90.8 | met, CI (worst seed) |
-| supply current (tt only) | <= 140 uA | 80.8 uA | - | - | met, CI |
-| function_tt / function: from power-up, 2 mV 300 Hz | 39-41 dB | 39.80 | 39.76 | 39.81 | met, CI |
-| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.5 | 12.8 | 12.4 | met, CI |
-| model agreement, trimmed ripple, 4 seeds at tt | <= 1 | 0.27 (worst) | - | - | met, CI |
+| ripple, trimmed at 27 C, worst of 0/70 C, 8 seeds | <= 60 mVpp | 1.63 | 1.45 | 2.32 | met, CI (worst seed) |
+| supply rejection 100 Hz-1 kHz, 8 seeds | >= 60 dB | 92.6 | 93.8 | 85.0 | met, CI (worst seed) |
+| supply current (tt only) | <= 140 uA | 80.9 uA | - | - | met, CI |
+| function_tt / function: from a cold start (bench channel), 2 mV 300 Hz | 39-41 dB | 39.42 | 39.39 | 39.55 | met, CI |
+| bias start-up (10 us and 1 ms ramps, EN) | <= 100 us | 12.9 | 13.0 | 11.3 | met, CI |
+| model agreement, trimmed ripple, 4 seeds at tt | <= 1 | 0.18 (worst) | - | - | met, CI |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | - | - | met, CI (Icarus) |
 | flow: setup / hold slack, violations | >= 0 / >= 0 ns, 0 | 14.42 / 0.148 ns, 0 | - | - | met, CI (OpenROAD, slow and fast corners, 5% derate) |
 | core_pm: the drawn core alone (0/70 C) | >= 55 deg | 96.1 / 95.6 | 101.4 / 96.4 | 95.7 / 95.6 | met, CI (signoff/lfp_core.toml) |
-| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 76.4 / 66.2 | 92.1 / 67.8 | 71.1 / 65.1 | met, CI |
-| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.91 | 39.84 | 39.93 | met, CI |
-| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 1.07 % | 15.2 % | 2.51 % | CI; ss pending (Open items) |
-| logic_views: co-simulated against kit-cell lfp_ctrl, gain / means / rejection / step / overlaps | 0.05 dB / 1 mV / 1 dB / 10 % / 0 ns | 0.0001 / 0.096 / 0.043 / 0.073 / 0 | 0.0000 / 0.098 / 0.013 / 0.015 / 0 | 0.0004 / 0.138 / 0.026 / 0.080 / 0 | met, CI |
-| stretch: supply rejection at 1 MHz | >= 40 dB | 104.0 | 119.2 | 109.8 | met, CI |
-| stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 16.5-32.6 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by all 4 seeds (stretch, gates nothing) |
+| pm_restore / cm_pm_restore: restore path closed | >= 55 / 45 deg | 70.3 / 65.9 | 85.3 / 67.6 | 65.9 / 64.8 | met, CI |
+| latch_recovery: gain after the electrode common mode arrives | 39-41 dB | 39.79 | 39.88 | 39.81 | met, CI |
+| wake_gain: gain at 100 Hz from 1.5 ms after EN, after a long power-down (bench gain) | 39-41 dB | 39.81 | 39.81 | 39.79 | met, CI |
+| cold_start_gain: the electrodes there before a 1 ms supply ramp, EN at 1.1 ms (bench channel) | 39-41 dB | 39.42 | 39.39 | 39.55 | met, CI |
+| trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 1.62 % | 2.04 % | 2.53 % | met, CI |
+| logic_views: co-simulated against kit-cell lfp_ctrl, gain / means / rejection / step / overlaps | 0.05 dB / 1 mV / 1 dB / 10 % / 0 ns | 0.0003 / 0.092 / 0.009 / 0.068 / 0 | 0.0000 / 0.065 / 0.024 / 0.045 / 0 | 0.0001 / 0.135 / 0.031 / 0.080 / 0 | met, CI |
+| stretch: supply rejection at 1 MHz | >= 40 dB | 114.9 | 112.9 | 115.3 | met, CI |
+| stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 1.6-51.9 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by 3 of 4 seeds (stretch, gates nothing) |
 
 The model against the transistors (bench model, CI, tt, seeds 1-4): the same trim code in three
-of the four seeds (2, 3, -5; seed 3: -8 on the model, -9 on the transistors); trimmed ripple
-0.23-1.03 mVpp on the model against 0.88-1.71 mVpp on the transistors (the model's edge residue
-comes from one capture at code 0); gain 39.53-39.57 dB against 39.84 dB on the gain bench; noise
-0.87-0.88 uVrms against 0.77-0.85; supply rejection 71-78 dB at 100 Hz against 97-105 dB on the
-transistors: the model's in-band supply term is pessimistic by about 25 dB (doc/datasheet.md).
+of the four seeds (-6, -12, 14; seed 3: 7 on the model, 5 on the transistors); trimmed ripple
+0.11-1.64 mVpp on the model against 1.02-1.63 mVpp on the transistors (the model's edge residue
+comes from one capture at code 0); gain 39.48-39.51 dB against 39.81 dB on the gain bench; noise
+0.87-0.88 uVrms against 0.77-0.85; supply rejection 58-74 dB at 100 Hz against 93-94 dB on the
+transistors: the model's in-band supply term is pessimistic by 20-35 dB (doc/datasheet.md).
 
-Against the last CI run on the kit cells (2026-12-25 22:23, commit 7916c72) every figure above
-moved by less than its rows' margins; where a figure moved by more than a run-to-run spread the
-cause was found (notes/failures.md, the co-simulated logic): the peak-to-peak ripple and the trim
-step's settled value follow the drives' edge timing, which the co-simulated view reproduces to
-0.7-2.1 ns (ripple +0.4 to +2.2 % at tt samples 1-2, trim_settle 1.21 -> 1.07 % at tt and
-2.06 -> 2.51 % at ff, 2.13 % in the run before d_cosim's delay went from 10 to 100 ps);
-latch_recovery (39.81 -> 39.91 dB at tt) follows the deck's new timing (EN toggled, the common
-mode arriving while the channel chops inside the window after EN; the kit cells read 39.97 with
-that timing over a gain period that ended with the run); the start-up times
-(13.1 / 12.7 / 11.3 -> 12.5 / 12.8 / 12.4 us) are read on the 2 us maximum step, one deck a copy
-now, so each copy's steps fall elsewhere; the gain bench's DFT resamples on a grid in step with
-the chop edges (+0.045 dB co-simulated against the kit cells at tt, 0.0001 dB on the simulator's
-own points).
+Against the CI run before this restore path (2026-12-26 07:40, commit b6b7e0b) the figures moved
+for these reasons: gain reads the channel woken from a long power-down (bench gain, 39.84 -> 39.81
+dB at tt); function reads the cold start (bench channel, 39.80 -> 39.42 dB at tt): a cut of this
+design read 39.78 dB with the old start and 39.49 dB with the cold start, and one 300 Hz period
+(13.3 chop periods) reads the gain 0.3 dB either way depending on where the tone sits in it (notes/failures.md, the channel after a long
+power-down); trim_settle at ss 15.2 -> 2.04 % and the closed-path margins 76.4 -> 70.3 deg at tt,
+71.1 -> 65.9 at ff follow the NMOS beside the PMOS pair (its lower resistance near 0 V across);
+ripple, supply rejection and the model's seeds follow new mismatch draws: lfp_restore's devices
+come before the core in every netlist, so each seed now draws the core's mismatch anew (trim codes
+-12 to +14 at tt). The stretch row at 1 MHz moved from 104.0 to 114.9 dB at tt (not traced).
 
 Also: the channel's input impedance at 300 Hz is 12.2 Mohm, -7 deg (`make zin`, tt, 2026-12-25;
 12.206 Mohm, -6.8 deg co-simulated, `signoff sim runs/lfp_runs.toml zin --corner tt`, 2026-12-26);
 the macro's area is about 0.050 mm^2 with the drawn core 0.0268 mm^2 (`make area`); the restore
 path's off resistance at ff 70 C is 2.7e11 ohm beside the pseudo-resistor's 1e12 (`make
 restore-off`, 2026-12-26, notes/restore.md); all 30 mismatch samples of `make mismatch` (tt, seed 2026,
-schematic core, vclamp still at 24/36) trim inside the range, codes -13 to +16 (sigma 7.5), worst
+schematic core, vclamp still at 24/36, the restore path before its NMOS) trim inside the range, codes -13 to +16 (sigma 7.5), worst
 residue 53 uV, trimmed ripple at most 2.2 mVpp (notes/mismatch.md). After power-up with the trimmed code already on TRIM,
-the signed ripple is off its settled value by up to 4.7 mV (ss; 9.9 mVpp) until the pseudo-resistors
-settle it, and within 0.07 mV with the datasheet's enable sequence (`make powerup`, three samples a
-corner, extracted core, 2026-12-25; power_up_with_code, pending). Wall times are in notes/runtime.md. The datasheet is
+the signed ripple is off its settled value by up to 2.2 mV (ss; 4.6 mVpp) until the pseudo-resistors
+settle it, and within 0.03 mV with the datasheet's enable sequence (`make powerup`, three samples a
+corner, extracted core, 2026-12-26 20:20; power_up_with_code, pending). Wall times are in notes/runtime.md. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ![channel at tt](doc/channel_tt.png)
 
-The plot (`make demo`, here from the CI run's channel bench at tt on the extracted core): from
-power-up, the output averaged over each chop period against the input x 100, and two chop periods
-close up.
+The plot (`python3 -m lfp.plots demo` on the CI run's channel bench at tt, extracted core): from a
+cold start (the electrodes there before the supply, EN at 1.1 ms), the output averaged over each
+chop period against the input x 100, and the two chop periods that end the gain window close up
+(the ripple at the chop frequency is what the restore window stored of the input: Open items).
 
 ## The drawn core
 
@@ -178,7 +179,9 @@ The project needs the tool **signoff** (installed on this kind of machine; `sign
 every row of the specification, locked in signoff/lfp.limits.toml (a copy of the lock), over corners
 and mismatch, and plants the faults of tests/faults/. Its last line is the verdict, and
 **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each
-with its reason; the present state is OPEN.
+with its reason. The present state (the CI run of 2026-12-26 18:47): SIGNOFF PASS on
+signoff/lfp.toml and signoff/lfp_core.toml, every row met at every corner; signoff/pending still
+holds the project's own open items (keys without a colon, which signoff does not judge: Open items).
 
 ## Build and test
 
@@ -232,18 +235,12 @@ failing case, severity, fix and the test or run that covers it, is one table:
 
 signoff/pending lists every row, part and fault not met or not built, with its reason. In short:
 
-- **trim_settle at ss**: met at tt and ff on the extracted core, missed at ss 0 C (15.2 % in the
-  CI run of 2026-12-26 07:40, 15.1 % in that of 2026-12-25 22:23 with the kit-cell logic, with the
-  restore switch's replica sink at l=5; 23.7 % with l=10, in the CI run of 2026-12-25 16:03). Four attempts are recorded in notes/failures.md (trim settling); the fourth found
-  the cause: the restore switch's resistance at ss 0 C is about three times tt's (the replica's
-  sink has about 26 mV of room there), so twelve chop periods do not settle the inputs' common
-  mode after a full-scale code change.
 - **Power-up with a trim code** (power_up_with_code): after EN the short restore window leaves the
-  OTA inputs' common mode tens of mV from the outputs', which shows as several mV of signed ripple
-  (the sample's mismatch and the code) decaying over seconds, within the ripple row's 60 mVpp but
-  not trimmed (`make powerup`; notes/failures.md, power-up with a trim code). The datasheet's
-  enable sequence and the trim procedure's first step (EN with TRIM at another code, then the
-  code) avoid it.
+  OTA inputs' common mode some mV to tens of mV from the outputs', which shows as up to 2.2 mV of
+  signed ripple (ss; the sample's mismatch and the code) decaying over seconds, within the ripple
+  row's 60 mVpp but not trimmed (`make powerup`, 2026-12-26; notes/failures.md, power-up with a
+  trim code). The datasheet's enable sequence and the trim procedure's first step (EN with TRIM at
+  another code, then the code) avoid it, after a power-down of any length.
 - **The restore window samples the input**: whatever the input holds during the window (after EN,
   after a trim code change, while the detector is high) stays as ripple at the chop frequency and
   decays with the pseudo-resistors' time constant. The trim procedure shorts the input; a user
@@ -251,9 +248,14 @@ signoff/pending lists every row, part and fault not met or not built, with its r
 - **The latch case after the window** (recover_late): with the electrode common mode arriving
   after lfp_ctrl's window after EN, while the channel chops, the detector's output hovers near
   mid-supply and chatters; at ss the kit cells read it high and the co-simulated view low, so the
-  channel recovers on the kit cells (39.56 dB) and not co-simulated (30.65 dB). Bench recover (in
+  channel recovers on the kit cells (39.56 dB) and not co-simulated (30.65 dB; both before the
+  restore path's NMOS, not run since, the detector unchanged). Bench recover (in
   CI) keeps the arrival inside the window; `make recover-late` runs the late case (notes/failures.md,
   bench recover with EN static). The detector needs hysteresis.
-- **CI time** (met): the whole `.ci/run` took 1770 s on this machine's eight cores (2026-12-26
-  07:40:21, commit b6b7e0b), with about 11,510 s of ngspice time summed over its runs (the budget:
-  1,800 s and 12,000 s); notes/runtime.md has the table a bench, against the last kit-cell run.
+- **CI time**: in the run of 2026-12-26 07:40 the landed design's `.ci/run` took 1770 s with
+  about 11,510 s of ngspice time (the budget: 1,800 s and 12,000 s). That evening, on a machine
+  that ran the same benches 1.4 to 1.9 times slower, it (commit c3e3c5e) took 2992 s and about
+  20,280 s, and this change (commit e701e36) 2945 s and about 18,940 s: within that evening's
+  spread the change adds no cost, and scaled by the baseline it takes about 1,740 s and 10,750 s
+  where the landed design took 1770 s (notes/runtime.md). Not measured on the machine that gives
+  CI its verdict.

@@ -269,6 +269,11 @@ mismatch sample as bench ripple does.
   the trimmed code on TRIM at EN, the worst is ss sample 1, +4.69 mV (9.85 mVpp; +15.0 mV,
   30.7 mVpp with the l=10 sink), then -2.23 mV (ss, code -9); the enable sequence lands within
   0.07 mV of the settled value at every sample.
+- Since the restore path's NMOS (2026-12-26, the channel after a long power-down; not aimed at
+  this item): `make powerup` (2026-12-26 20:20, three samples a corner, new mismatch draws, table
+  in the datasheet) reads the trim undone by up to 2.2 mV with the trimmed code on TRIM at EN (ss,
+  code +5; 4.6 mVpp), 0.7 mV at tt and 0.12 mV at ff, and the enable sequence within 0.03 mV of
+  the settled value at every sample.
 - Not yet tried: a third attempt (a long window after every EN, or one that ends when the inputs'
   common mode has reached the outputs').
 

@@ -1,5 +1,40 @@
 # Bench wall times
 
+## The restore path's NMOS and the benches from a power-down and a cold start (2026-12-26, evening)
+
+What the change adds to every run: lfp_restore's NMOS, its replica and source and the mux of its
+gate are eight devices more, and the PMOS replica's sink four fewer (four l=10 where eight l=5
+were): bench gain at tt took 176.0 s against 173.6 s for the landed design, two runs side by side
+on the same machine (an intermediate cut with the same devices; a cut with twenty added devices
+took 162.6 against 149.0 s, 9 %, and was not kept: notes/failures.md). Bench gain runs 11.52 ms
+(the window from 1.5 ms after EN) where it ran 11.3; bench channel 6.3 ms (the 1 ms supply ramp
+and EN at 1.1 ms) where it ran 5.3, on the kit cells; the Cfb fault now reruns bench recover (6 ms)
+at each corner in place of bench gain (11.3 ms).
+
+Two whole `.ci/run`s on this session's machine that evening, each in a fresh clone with an empty
+HOME and shared/ beside it, the machine otherwise idle: the new commit first, then the landed one
+as the baseline. This machine ran the same benches 1.4 to 1.9 times slower than the morning's run
+(07:40, the table below), and its speed moved between the two runs too (bench ripple's 24 samples
+took 3,921 s in the first, 5,488 s in the second; their trim searches differ, the mismatch draws
+having moved), so what the pair can show is that the change adds no cost beyond that spread:
+
+| | commit e701e36 (this change), 18:47:37 | commit c3e3c5e (landed), 19:38:41 |
+|---|---|---|
+| `.ci/run`, exit 0 in | 2945 s | 2992 s |
+| spec check of signoff/lfp.toml | 2023 s, 28 of 28 | 2194 s, 25 of 26 |
+| faults | 905 s, 5 of 5 | 782 s, 5 of 5 (its last 8 minutes beside `make powerup`'s three runs) |
+| ngspice time, spec / faults / lfp_core | 16,924 / 1,798 / 223 s | 18,134 / 1,902 / 240 s |
+| ngspice time, all (the trim fault's DC tests not read) | 18,944 s | 20,276 s |
+
+ngspice time a bench (lfp.runtime), first / second run: psrr 4,432 / 4,382; ripple 3,921 / 5,488;
+views 1,796 / 1,607; channel 1,655 / 1,326; trimstep 1,397 / 1,306; model 1,174 / 1,140; settle
+740 / 871; gain 630 / 765; psrr_hf 441 / 449; recover 394 / 392; startup 150 / 200; loop, noise,
+loop_rst 193 / 209; faults: views port order 1,139 / 989, Cfb 404 (bench recover) / 656 (bench
+gain), CMFB load split 254 / 257; core_loop 223 / 240. Scaled by the baseline to the morning's run
+(1,770 s, about 11,510 s of ngspice time), the change would take about 1,740 s and 10,750 s there;
+with the evening's spread between runs, anywhere near the morning's figures. Not measured on the
+machine that gives CI its verdict.
+
 ## The co-simulated logic: CI within its budget (2026-12-26)
 
 Since 2026-12-26 every chopping bench but channel runs lfp_ctrl co-simulated (rtl/cosim.py,
