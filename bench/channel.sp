@@ -44,8 +44,8 @@ xdut vdd 0 inp inn outp outn phi1c phi2c en trim0 trim1 trim2 trim3 trim4 trim5 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(sp) v(sn) v(phi1c) v(phi2c) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on)
+save v(outp) v(outn) v(sp) v(sn) v(vdd) v(phi1c) v(phi2c) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on)
 tran 1u 6.3m 0 5u
-wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(phi1c) v(phi2c) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on)
+wrdata tran.txt v(outp) v(outn) v(sp) v(sn) v(vdd) v(phi1c) v(phi2c) i(vdd) v(xdut.xch.ch1) v(xdut.xch.ch2) v(xdut.xch.gp) v(xdut.xch.gn) v(xdut.op) v(xdut.on)
 .endc
 .end

@@ -110,15 +110,21 @@ xgp rg rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xgn rg rst vgr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
 * ---- NMOS restore switches: gate rq; p-well on op (on), in deep n-well ------------------------
+* l=1: the PMOS pair's length (two l=0.5), so both conduct alike near 0 V across; w=0.42: its off
+* leakage at ff 70 C (w=1.68 leaked twice as much) while it still lifts 14-16 uA at 0.1 V
 xqp op rq gn op sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xqn on rq gp on sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * ---- NMOS replica: 2 x 40 like the switches, diode-connected at vgq; p-wells on op/on (m=40) ----
+* the switch's own device, so the switch conducts like one replica device; 40 a side share the
+* source's 40 nA at about 0.5 nA each, which sets R near 0 V across (header)
 xrq1 vgq vgq op op sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=40 mult=40 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xrq2 vgq vgq on on sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=40 mult=40 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* source: two w=0.42 l=20 in series at vbp (L = 40: about 40 nA against the unit's 1 uA at w=2 l=4)
+* source: two w=0.42 l=20 in series at vbp (L = 40: about 40 nA against the unit's 1 uA at w=2 l=4;
+* 20.2 um is the longest device the kit models)
 xj1 vdd vbp j1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xj2 j1 vbp vgq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * ---- gate mux: rq = vss (rst low) or vgq (rst high), driven by rg, rst's complement ---------
+* xqg minimum size as xgp; xqd l=1 so that rg's 0.22 V at ff 70 C, while rst is high, leaves it off
 xqg rq rg vgq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 xqd rq rg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 

@@ -93,11 +93,10 @@ the item of signoff/pending that holds it, or the issue that builds it.
        (S2); Rp not bounded above (P2)
      - tests/test_trim.py (a decaying capture fails); row trim_settle at every corner
    * - case 3
-     - after a long power-down or a cold start, the window after EN could not lift the OTA inputs
-       from near vss
+     - after a long power-down or a cold start, EN's window left the OTA inputs near vss
      - serious
      - an NMOS beside each PMOS restore pair
-     - rows wake_gain, cold_start_gain (benches gain, channel) at every corner
+     - rows wake_gain, cold_start_gain at every corner; fault restore_nmos_gate_stuck.patch
    * - S1
      - every ``m=N`` device drew one mismatch with one copy's sigma
      - serious

@@ -64,20 +64,31 @@ def subckts(text):
     return out
 
 
-def device_area(name, lib, params=None):
-    """(gate and resistor area, MIM area) of subcircuit `name` in um^2, children included."""
+def instances(name, lib):
+    """(defaults, [(instance name, nodes, model, params)]) of subcircuit `name`'s X lines: nodes
+    are the words before the model, params its name=value pairs as written."""
     if name not in lib:
         raise AreaError(f"no subcircuit {name}")
     defaults, body = lib[name]
-    p = dict(defaults)
-    p.update(params or {})
-    dev = mim = 0.0
+    out = []
     for ln in body:
         tok = ln.split()
         if not tok or tok[0][0] not in "xX":
             continue
-        inst = {k: v for k, v in _PARAM.findall(ln)}
-        model = [t for t in tok[1:] if "=" not in t][-1].lower()
+        words = [t for t in tok[1:] if "=" not in t]
+        if not words:
+            raise AreaError(f"{name}: {tok[0]} names no model")
+        out.append((tok[0], words[:-1], words[-1].lower(), dict(_PARAM.findall(ln))))
+    return defaults, out
+
+
+def device_area(name, lib, params=None):
+    """(gate and resistor area, MIM area) of subcircuit `name` in um^2, children included."""
+    defaults, insts = instances(name, lib)
+    p = dict(defaults)
+    p.update(params or {})
+    dev = mim = 0.0
+    for inst_name, _, model, inst in insts:
         mult = _number(inst.get("m", "1"), p)
         if model.startswith("sky130_fd_pr__"):
             # a fixed-width resistor (res_high_po_0p35 and its kin) gives its width in its name
@@ -85,7 +96,7 @@ def device_area(name, lib, params=None):
             w_default = f"{fixed.group(1)}.{fixed.group(2)}" if fixed else "0"
             w, length = _number(inst.get("w", w_default), p), _number(inst.get("l", "0"), p)
             if w <= 0 or length <= 0:
-                raise AreaError(f"{name}: {tok[0]} has no size")
+                raise AreaError(f"{name}: {inst_name} has no size")
             if "cap_mim" in model:
                 # an array of units on one bottom plate: each unit with capm.2a's 0.84 um spacing
                 # (SKY130 layout facts for a gdstk-drawn OTA core, section 3), and a tenth more for
@@ -99,7 +110,7 @@ def device_area(name, lib, params=None):
             dev += d * mult
             mim += c * mult
         else:
-            raise AreaError(f"{name}: {tok[0]} instantiates {model}, which is not here")
+            raise AreaError(f"{name}: {inst_name} instantiates {model}, which is not here")
     return dev, mim
 
 
@@ -113,23 +124,15 @@ DNW_BORDER = 0.4 + 1.03 + 4.5 / 2
 def isolated_nmos_area(name, lib, vss="vss"):
     """Gate area (um^2) of the nfets in subcircuit `name` (not its children) whose bulk is not
     `vss`: the devices that need isolated p-wells in deep n-well."""
-    if name not in lib:
-        raise AreaError(f"no subcircuit {name}")
-    defaults, body = lib[name]
+    defaults, insts = instances(name, lib)
     total = 0.0
-    for ln in body:
-        tok = ln.split()
-        if not tok or tok[0][0] not in "xX":
-            continue
-        nodes = [t for t in tok[1:] if "=" not in t]
-        model = nodes[-1].lower()
+    for inst_name, nodes, model, inst in insts:
         if "nfet" not in model:
             continue
-        if len(nodes) < 5:
-            raise AreaError(f"{name}: {tok[0]} has fewer than four terminals")
+        if len(nodes) < 4:
+            raise AreaError(f"{name}: {inst_name} has fewer than four terminals")
         if nodes[3].lower() == vss:
             continue
-        inst = {k: v for k, v in _PARAM.findall(ln)}
         total += (_number(inst.get("w", "0"), defaults) * _number(inst.get("l", "0"), defaults)
                   * _number(inst.get("m", "1"), defaults))
     return total

@@ -162,7 +162,11 @@ def gain(run: Run):
     """Bench gain: from the power-down operating point (ch1 high; ch2, en, rst low), the gain over
     the input tone's one period from WAKE_AFTER after EN rises (_after_enable)."""
     run.check_start(1, 0, 0)
-    return _after_enable(run, run.param("ten"))
+    out = _after_enable(run, run.param("ten"))
+    if not out["cm_in_start_v"] < WAKE_START_MAX:
+        raise BenchError(f"gain: the OTA inputs' common mode starts at {out['cm_in_start_v']:.3f} V, "
+                         f"not at the discharged power-down state (under {WAKE_START_MAX} V)")
+    return out
 
 
 def zin(run: Run):
@@ -410,6 +414,8 @@ def channel(run: Run):
     d = {re.sub(r"\((phi[12])c\)$", r"(\1)", k): v for k, v in run.data("tran.txt").items()}
     if not all(any(k.endswith(f"({p})") for k in d) for p in ("phi1", "phi2")):
         raise BenchError("channel: no column for the clock pins phi1c/phi2c")
+    check_cold_start(run.col(d, "v(vdd)")[0], 0.5 * (run.col(d, "(sp)")[0] + run.col(d, "(sn)")[0]),
+                     run.vdd)
     t = d["time"]
     ch1, ch2 = run.col(d, "(xdut.xch.ch1)"), run.col(d, "(xdut.xch.ch2)")
     level = run.vdd / 2
@@ -424,10 +430,7 @@ def channel(run: Run):
     out = _powered(run, must_work=False, d={k: v[t <= run.param("tend")] for k, v in d.items()},
                    periods=1)
     refuse_unfollowing(out, function_band())
-    # the OTA inputs' and outputs' common modes where the gain window starts
-    t0 = run.param("tend") - 1.0 / run.param("fin")
-    for key, a, b in (("cm_in_v", "(xdut.xch.gp)", "(xdut.xch.gn)"), ("cm_out_v", "(xdut.op)", "(xdut.on)")):
-        out[key] = float(np.interp(t0, t, 0.5 * (run.col(d, a) + run.col(d, b))))
+    out.update(_common_modes(run, d, run.param("tend") - 1.0 / run.param("fin")))
     out["ch1_after_phi2_ns"] = late * 1e9
     out["off_gap_us"] = m.gap_after(t, ch2, ch1, level, toff - 1e-6) * 1e6
     return out
@@ -457,6 +460,33 @@ def recover(run: Run):
 
 # bench gain reads the gain over one period of the input tone from this long after EN rises
 WAKE_AFTER = 1.5e-3
+# bench gain's start must hold the OTA inputs' common mode under this: the power-down's end state,
+# below the 0.2 V that the channel needs its inputs above (notes/failures.md, the channel after a
+# long power-down); a start with the inputs at the outputs' would not test the wake
+WAKE_START_MAX = 0.2
+# bench channel's start must be unpowered (VDD under this share of its value) with the electrodes'
+# common mode there (over this, V): the cold start
+COLD_VDD_MAX = 0.1
+COLD_CM_MIN = 0.8
+
+
+def check_cold_start(vdd0: float, cm0: float, vdd: float):
+    """Bench channel's first point: the supply not yet up and the electrodes' common mode there."""
+    if not vdd0 < COLD_VDD_MAX * vdd:
+        raise BenchError(f"channel: VDD is {vdd0:.3f} V at the first point: not a cold start")
+    if not cm0 > COLD_CM_MIN:
+        raise BenchError(f"channel: the electrodes' common mode is {cm0:.3f} V at the first point: "
+                         f"not there before the supply")
+
+
+def _common_modes(run: Run, d, t0: float) -> dict:
+    """The OTA inputs' (gp, gn) and outputs' (op, on) common modes at t0, and the inputs' at the
+    run's first point."""
+    t = d["time"]
+    cm_in = 0.5 * (run.col(d, "(xdut.xch.gp)") + run.col(d, "(xdut.xch.gn)"))
+    cm_out = 0.5 * (run.col(d, "(xdut.op)") + run.col(d, "(xdut.on)"))
+    return {"cm_in_v": float(np.interp(t0, t, cm_in)), "cm_out_v": float(np.interp(t0, t, cm_out)),
+            "cm_in_start_v": float(cm_in[0])}
 
 
 def _after_enable(run: Run, t_en: float):
@@ -471,11 +501,9 @@ def _after_enable(run: Run, t_en: float):
                          f"{t1 * 1e3:.4g} ms")
     upto = t <= t1 * (1 + 1e-9)
     g = m.gain_db(t[upto], _diff(d, run)[upto], run.param("vid"), fin, periods=1)
-    t0 = t1 - 1.0 / fin
-    cm_in = 0.5 * (run.col(d, "(xdut.xch.gp)") + run.col(d, "(xdut.xch.gn)"))
-    cm_out = 0.5 * (run.col(d, "(xdut.op)") + run.col(d, "(xdut.on)"))
-    return {"gain_db": g, "cm_in_v": float(np.interp(t0, t, cm_in)),
-            "cm_out_v": float(np.interp(t0, t, cm_out)), "cm_in_start_v": float(cm_in[0])}
+    out = {"gain_db": g}
+    out.update(_common_modes(run, d, t1 - 1.0 / fin))
+    return out
 
 
 def _powered(run: Run, must_work=True, d=None, periods=3):

@@ -52,3 +52,20 @@ def test_channel_without_its_clock_pins_fails(tmp_path, monkeypatch):
     (tmp_path / "tran.txt").write_text(" time v(outp) v(outn)\n 0 0.75 0.75\n 1e-6 0.76 0.74\n")
     with pytest.raises(post.BenchError, match="no column for the clock pins"):
         post.channel(post.Run(tmp_path))
+
+
+def test_cold_start_known_answers():
+    # unpowered with the electrodes there: a cold start
+    post.check_cold_start(0.0, 0.9, 1.8)
+    post.check_cold_start(0.17, 0.81, 1.8)
+
+
+@pytest.mark.parametrize("vdd0, cm0, match", [
+    (1.8, 0.9, "not a cold start"),        # powered at the first point
+    (0.2, 0.9, "not a cold start"),        # over the 10 % bound
+    (0.0, 0.0, "not there before"),        # the electrodes' common mode ramping with the supply
+    (0.0, 0.8, "not there before"),
+])
+def test_cold_start_refuses_another_start(vdd0, cm0, match):
+    with pytest.raises(post.BenchError, match=match):
+        post.check_cold_start(vdd0, cm0, 1.8)

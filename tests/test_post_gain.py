@@ -9,6 +9,7 @@ import math
 import numpy as np
 import pytest
 
+from lfp import measure as m
 from lfp import post
 
 VDD, VID, FIN, TEN = 1.8, 100e-6, 100.0, 20e-6
@@ -16,9 +17,10 @@ T0 = TEN + post.WAKE_AFTER          # the window's start
 T1 = T0 + 1.0 / FIN                 # its end
 
 
-def _write(tmp_path, tend=T1 + 2e-3, start=(VDD, 0.0, 0.0, 0.0), inside=100.0, outside=10.0):
+def _write(tmp_path, tend=T1 + 2e-3, start=(VDD, 0.0, 0.0, 0.0), inside=100.0, outside=10.0,
+           cm0=0.0):
     """A run whose differential output is `inside` x the input in [T0, T1] and `outside` x it
-    elsewhere; gp/gn ramp from 0 to 0.7 V over the run, op/on sit at 0.75 V."""
+    elsewhere; gp/gn ramp from cm0 to 0.7 V over the run, op/on sit at 0.75 V."""
     (tmp_path / "run.sp").write_text(f".param vdd={VDD}\n.param vid=100u fin=100\n.param ten=20u\n")
     ch1, ch2, en, rst = start
     (tmp_path / "start.txt").write_text(f"ch1 = {ch1}\nch2 = {ch2}\nen = {en}\nrst = {rst}\n")
@@ -26,7 +28,7 @@ def _write(tmp_path, tend=T1 + 2e-3, start=(VDD, 0.0, 0.0, 0.0), inside=100.0, o
     t = np.linspace(0.0, tend, 40001)
     gain = np.where((t >= T0) & (t <= T1), inside, outside)
     v = gain * VID * np.sin(2 * math.pi * FIN * t)
-    cm_in = 0.7 * t / tend
+    cm_in = cm0 + (0.7 - cm0) * t / tend
     cols = {"time": t, "v(outp)": 0.75 + v / 2, "v(outn)": 0.75 - v / 2,
             "v(xdut.xch.gp)": cm_in, "v(xdut.xch.gn)": cm_in,
             "v(xdut.op)": np.full_like(t, 0.75), "v(xdut.on)": np.full_like(t, 0.75)}
@@ -77,5 +79,20 @@ def test_a_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     run, _ = _write(tmp_path)
     (tmp_path / "tran.txt").unlink()
-    with pytest.raises(Exception, match="does not exist"):
+    with pytest.raises(m.MeasureError, match="does not exist"):
         post.gain(run)
+
+
+@pytest.mark.parametrize("cm0", [0.25, 0.75])
+def test_a_start_with_the_inputs_up_is_not_the_power_down(tmp_path, monkeypatch, cm0):
+    # the inputs already near the outputs' common mode: the run would not test the wake
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    run, _ = _write(tmp_path, cm0=cm0)
+    with pytest.raises(post.BenchError, match="not at the discharged power-down state"):
+        post.gain(run)
+
+
+def test_a_start_just_under_the_bound_passes(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    run, _ = _write(tmp_path, cm0=0.15)
+    assert post.gain(run)["cm_in_start_v"] == pytest.approx(0.15, abs=1e-9)

@@ -565,6 +565,13 @@ mismatch sample as bench ripple does.
   mode 65.9 / 67.6 / 64.8 deg (`signoff sim signoff/lfp.toml loop_rst --corner tt,ss,ff`); the
   operating point's gp/gn within 10 uV of op/on; the CI run's figures for every row are in the
   README.
+- **A dead NMOS gate is not caught at ff.** The planted fault tests/faults/restore_nmos_gate_stuck.patch
+  (the gate mux passing vss, so the NMOS never conducts) reads 37.73 / 36.21 / 39.10 dB on bench
+  gain at tt / ss / ff (a patched copy, `signoff sim`, 2026-12-26): at ff 70 C the NMOS's p-well on
+  op, forward-biased into the input's n+ while the input sits far below, lifts the inputs to 0.56 V
+  by itself, and the channel meets the gain row there. Row wake_gain still fails under the fault
+  (tt and ss), which is signoff's catch; the fault is not caught at every corner, as the project's
+  other faults are. Not mended: the channel with that fault meets the specification at ff.
 - **Bench channel's gain figure moves with the tone's phase in its window.** On the design of
   attempt 3 the old start (every node at 0 V, the common mode ramping with the supply, EN at 20 us) read
   39.78 dB at tt over the period ending at 5 ms; the cold start reads 39.49 dB over the period
