@@ -176,7 +176,8 @@ the item of signoff/pending that holds it, or the issue that builds it.
        unchanged at tt
      - notes/runtime.md: the clean-clone CI run of 2026-12-26 07:40 (1770 s on eight cores,
        about 11,510 s of ngspice time), its table a bench; the evening's two runs, with and
-       without the restore path's NMOS, on a slower machine (2945 s and 2992 s)
+       without the restore path's NMOS, on a slower machine (2945 s and 2992 s), and the final
+       commit's (2850 s)
    * - T3
      - a window after EN as long as after a code change is not enough at ss
      - serious

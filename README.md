@@ -81,10 +81,12 @@ res/cap low); rows marked "0/70 C" also run at 0 and 70 C at each corner; mismat
 seeds at each corner. Each figure names its source and run:
 
 - **CI**: `.ci/run` in a fresh clone with an empty HOME and shared/ beside it, started 2026-12-26
-  18:47:37 (commit e701e36, lfp_ctrl co-simulated in every chopping bench but channel), that is
+  20:55:50 (commit f59c805, lfp_ctrl co-simulated in every chopping bench but channel), that is
   `signoff run` on both configurations on the **extracted core** with the schematic blocks around
-  it; exit 0 in 2945 s on a machine slower than the one of the CI runs before (notes/runtime.md),
-  SIGNOFF PASS on both; figures read from its run folders (build/signoff/lfp/spec/);
+  it; exit 0 in 2850 s on a machine slower than the one of the CI runs before (notes/runtime.md),
+  SIGNOFF PASS on both, 28 of 28 rows and 6 of 6 faults; figures read from its run folders
+  (build/signoff/lfp/spec/). Every figure equals that of the run of commit e701e36 (18:47:37,
+  the same design and benches) but the views row's, which moved by under 0.004 dB, 0.0002 mV and 0.001 %;
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C` on the date named, extracted core.
 
 The noise figure is an estimate from .noise (ngspice has no periodic noise analysis), as the
@@ -111,7 +113,7 @@ specification defines it.
 | wake_gain: gain at 100 Hz from 1.5 ms after EN, after a long power-down (bench gain) | 39-41 dB | 39.81 | 39.81 | 39.79 | met, CI |
 | cold_start_gain: the electrodes there before a 1 ms supply ramp, EN at 1.1 ms (bench channel) | 39-41 dB | 39.42 | 39.39 | 39.55 | met, CI |
 | trim_settle: 3.7 ms after a 0 to +31 code change | <= 10 % | 1.62 % | 2.04 % | 2.53 % | met, CI |
-| logic_views: co-simulated against kit-cell lfp_ctrl, gain / means / rejection / step / overlaps | 0.05 dB / 1 mV / 1 dB / 10 % / 0 ns | 0.0003 / 0.092 / 0.009 / 0.068 / 0 | 0.0000 / 0.065 / 0.024 / 0.045 / 0 | 0.0001 / 0.135 / 0.031 / 0.080 / 0 | met, CI |
+| logic_views: co-simulated against kit-cell lfp_ctrl, gain / means / rejection / step / overlaps | 0.05 dB / 1 mV / 1 dB / 10 % / 0 ns | 0.0003 / 0.092 / 0.009 / 0.068 / 0 | 0.0000 / 0.065 / 0.027 / 0.044 / 0 | 0.0001 / 0.135 / 0.031 / 0.080 / 0 | met, CI |
 | stretch: supply rejection at 1 MHz | >= 40 dB | 114.9 | 112.9 | 115.3 | met, CI |
 | stretch: residual offset after trim, model | <= 10 uV | 0.03 (nominal); 1.6-51.9 over 4 seeds | 0.03 | 0.02 | CI: met at the nominal corners, missed by 3 of 4 seeds (stretch, gates nothing) |
 
@@ -179,7 +181,7 @@ The project needs the tool **signoff** (installed on this kind of machine; `sign
 every row of the specification, locked in signoff/lfp.limits.toml (a copy of the lock), over corners
 and mismatch, and plants the faults of tests/faults/. Its last line is the verdict, and
 **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed stands in signoff/pending, each
-with its reason. The present state (the CI run of 2026-12-26 18:47): SIGNOFF PASS on
+with its reason. The present state (the CI run of 2026-12-26 20:55): SIGNOFF PASS on
 signoff/lfp.toml and signoff/lfp_core.toml, every row met at every corner; signoff/pending still
 holds the project's own open items (keys without a colon, which signoff does not judge: Open items).
 
@@ -257,5 +259,7 @@ signoff/pending lists every row, part and fault not met or not built, with its r
   that ran the same benches 1.4 to 1.9 times slower, it (commit c3e3c5e) took 2992 s and about
   20,280 s, and this change (commit e701e36) 2945 s and about 18,940 s: within that evening's
   spread the change adds no cost, and scaled by the baseline it takes about 1,740 s and 10,750 s
-  where the landed design took 1770 s (notes/runtime.md). Not measured on the machine that gives
-  CI its verdict.
+  where the landed design took 1770 s. The planted restore fault added since costs three runs of
+  bench gain in the faults phase (585 s of ngspice time that evening, about 360 s scaled the same
+  way); the final commit (f59c805) ran in 2850 s and about 19,140 s (notes/runtime.md). Not
+  measured on the machine that gives CI its verdict.

@@ -12,7 +12,9 @@ sample). Runs:
 - **CI**: `.ci/run` in a fresh clone with an empty HOME, that is `signoff run signoff/lfp.toml` and
   `signoff run signoff/lfp_core.toml`, started 2026-12-26 18:47:37 at commit e701e36 (exit 0,
   SIGNOFF PASS on both); figures read from build/signoff/lfp/spec/ of that run; the plots are
-  `python3 -m lfp.plots datasheet` and `python3 -m lfp.plots demo` on its folders. Its benches run lfp_ctrl as the synthesised kit cells
+  `python3 -m lfp.plots datasheet` and `python3 -m lfp.plots demo` on its folders. The run of the
+  final commit f59c805 (20:55:50, exit 0, SIGNOFF PASS on both) gave the same figures for every
+  row here; Its benches run lfp_ctrl as the synthesised kit cells
   in bench channel (rows function_tt, function, supply_current) and co-simulated (its RTL in
   Icarus between its kit cells, README: the logic's two views) in the other chopping benches;
 - **sim**: `signoff sim signoff/lfp.toml BENCH --corner C`, 2026-12-25, extracted (named where used);

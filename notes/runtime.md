@@ -35,6 +35,13 @@ gain), CMFB load split 254 / 257; core_loop 223 / 240. Scaled by the baseline to
 with the evening's spread between runs, anywhere near the morning's figures. Not measured on the
 machine that gives CI its verdict.
 
+The review's mends (commit f59c805: the benches' start checks, bench channel saving v(vdd), and a
+sixth planted fault, tests/faults/restore_nmos_gate_stuck.patch, three runs of bench gain) ran
+after both, 2026-12-26 20:55:50, the same way: exit 0 in 2850 s, spec 2013 s (28 of 28), faults
+819 s (6 of 6); ngspice time 16,728 s spec, 2,210 s faults (the new fault 585 s), 202 s lfp_core:
+about 19,140 s. Its figures equal the 18:47 run's but the views row's, which moved by under
+0.004 dB and 0.001 % between the two runs of the same design (lfp_ctrl co-simulated in both).
+
 ## The co-simulated logic: CI within its budget (2026-12-26)
 
 Since 2026-12-26 every chopping bench but channel runs lfp_ctrl co-simulated (rtl/cosim.py,
