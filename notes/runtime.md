@@ -40,7 +40,7 @@ sixth planted fault, tests/faults/restore_nmos_gate_stuck.patch, three runs of b
 after both, 2026-12-26 20:55:50, the same way: exit 0 in 2850 s, spec 2013 s (28 of 28), faults
 819 s (6 of 6); ngspice time 16,728 s spec, 2,210 s faults (the new fault 585 s), 202 s lfp_core:
 about 19,140 s. Its figures equal the 18:47 run's but the views row's, which moved by under
-0.004 dB and 0.001 % between the two runs of the same design (lfp_ctrl co-simulated in both).
+0.004 dB, 0.0002 mV and 0.001 % between the two runs of the same design (lfp_ctrl co-simulated in both).
 
 ## The co-simulated logic: CI within its budget (2026-12-26)
 
